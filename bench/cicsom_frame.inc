@@ -1,0 +1,35 @@
+* Bench frame: the whole cicsom macro with the specification's sources and loads.
+* Each bench defines, before including this file: vtune, band (0/1), ten (EN's rising edge),
+* vrip and trip (supply ripple amplitude and start; vrip = 0 for none), tcar (the carrier's start, the
+* phase origin of carrier and RF) and fif (RF offset above the carrier).
+* The carrier's frequency and available peak voltage and the RF's are the values of the DC control
+* sources VFC, VAC and VAR, which a deck sets with alter once it has measured the free-running
+* frequency (so carrier and RF start with a continuous phase when they are switched on or stepped).
+.include spice/cicsom.spice
+.include spice/cicsom_coil.spice
+* Supply {vdd} through 0.1 ohm, with an optional ripple of vrip at 5 MHz from trip.
+* VPUSH (0 V) lets a deck step the supply (core_push).
+VSUP vsup0 0 sin({vdd} {vrip} 5meg {trip} 0)
+VPUSH vsup vsup0 0
+RSUP vsup vdd 0.1
+* Bench bias: 50 uA into IBIAS.
+IIB 0 ibias 50u
+* Tune through 1 kohm.
+VTUN vtun 0 {vtune}
+RTUN vtun vtune 1k
+* EN and BAND with 0.5 ns edges through 100 ohm; EN starts low, so the operating point has EN low.
+VEN enx 0 pulse(0 {vdd} {ten} 0.5n 0.5n 1 2)
+REN enx en 100
+VBD bdx 0 {band*vdd}
+RBD bdx band 100
+* RF port: a 50 ohm source whose EMF is twice the available peak voltage (V_av = sqrt(2*50*P)).
+VFC fc 0 0
+VAC vac 0 0
+VAR var 0 0
+BSRC rfx 0 V = time >= {tcar} ? 2*v(vac)*sin(2*pi*v(fc)*(time-{tcar})) + 2*v(var)*sin(2*pi*(v(fc)+{fif})*(time-{tcar})) : 0
+RSRC rfx rfin 50
+XDUT vdd 0 rfin ibias vtune en band ifout lomon cicsom
+* Loads of the specification: the IF's next stage and the LO monitor's.
+CIF ifout 0 2p
+RIF ifout 0 10k
+CLO lomon 0 0.5p

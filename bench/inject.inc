@@ -1,0 +1,103 @@
+* Injection runs shared by the lock and lockweak benches (they set pdbm and dfhz first).
+* The whole macro from EN (20 ns), free-running until tcar; the deck measures the free-running
+* frequency over [500 ns, tcar = 700 ns] (400 interpolated rising crossings of V(TP)-V(TN)), then switches the
+* carrier on at f_free + dfhz (first run) or f_free - dfhz (second run, identical until tcar).
+* Each run stops once lock is confirmed over 1 us, at most 3 us after the carrier (design-review
+* finding R6); meas/post_lock.tcl measures lock time and phase from the waveforms written here
+* (inj_p.txt, inj_m.txt, inj.par).
+* The step is pinned at 4 ps from start to end (finding R7): the same step before and after tcar, so
+* the integrator's frequency shift ((w*h)^2/12, about 0.8 MHz at 2.44 GHz) is common to the free run
+* and the locked run and cancels in the offset.
+.param vtune=0.6 band=0 ten=20n vrip=0 trip=0 tcar=700n fif=40meg
+.include bench/cicsom_frame.inc
+.save v(xdut.tp) v(xdut.tn)
+.tran 4p 3.8u 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+let vav = sqrt(100*1e-3*10^(pdbm/10))
+let tcar = 700n
+let tf0 = 500n
+let tmaxl = tcar + 3u
+echo "t_car_s $&tcar" > inj.par
+echo "t_free0_s $&tf0" >> inj.par
+echo "v_av_v $&vav" >> inj.par
+let side = 0
+while side < 2
+  if side > 0
+    reset
+  end
+  alter vfc dc = 0
+  alter vac dc = 0
+  delete all
+  stop when time > 700n
+  run
+  let vd = v(xdut.tp) - v(xdut.tn)
+  meas tran tf1 when vd=0 rise=1 from=500n
+  meas tran tf2 when vd=0 rise=401 from=500n
+  let ffree = 400/(tf2 - tf1)
+  * The carrier's frequency is rounded to 10 kHz so that the value echoed (six digits) is exact.
+  if side = 0
+    let fcar = floor((ffree + dfhz)/1e4 + 0.5)*1e4
+  else
+    let fcar = floor((ffree - dfhz)/1e4 + 0.5)*1e4
+  end
+  alter vfc dc = $&fcar
+  alter vac dc = $&vav
+  * Stop rule: every 200 ns from 1 us after the carrier, compare the carrier-referred phase of ten
+  * 100 ns windows spanning the last 1 us with the last window's (I/Q averages); stop when all lie
+  * within 2.5 degrees of it (so the span is under 5 degrees), or 3 us after the carrier.
+  let tnext = tcar + 1.2u
+  let done = 0
+  while done = 0
+    delete all
+    stop when time > $&tnext
+    resume
+    let vd = v(xdut.tp) - v(xdut.tn)
+    let wc = vd*cos(2*pi*fcar*(time - tcar))
+    let ws = vd*sin(2*pi*fcar*(time - tcar))
+    let tw1 = tnext - 100n
+    meas tran il avg wc from=$&tw1 to=$&tnext
+    meas tran ql avg ws from=$&tw1 to=$&tnext
+    let worst = 1
+    let k = 1
+    while k < 10
+      let ta = tnext - (k + 1)*100n
+      let tb = tnext - k*100n
+      meas tran ik avg wc from=$&ta to=$&tb
+      meas tran qk avg ws from=$&ta to=$&tb
+      let cosd = (ik*il + qk*ql)/sqrt((ik^2 + qk^2)*(il^2 + ql^2))
+      if cosd < worst
+        let worst = cosd
+      end
+      let k = k + 1
+    end
+    if worst > cos(2.5*pi/180)
+      let done = 1
+    end
+    if tnext >= tmaxl
+      let done = 1
+    end
+    let tnext = tnext + 200n
+  end
+  if side = 0
+    echo "f_car_p_hz $&fcar" >> inj.par
+    echo "f_free_hz $&ffree" >> inj.par
+    wrdata inj_p.txt vd
+  else
+    echo "f_car_m_hz $&fcar" >> inj.par
+    wrdata inj_m.txt vd
+  end
+  let simus = time[length(time)-1]*1e6
+  echo "sim_us $&simus"
+  let side = side + 1
+end
+* The hand Adler estimate beside which the measured phase is read (design-review finding R8):
+* f_L = f0/(2Q) * I_d/I_osc with I_d = gm*V_c/2 (gm 25 mS, the input buffer's design value),
+* I_osc = (2/pi)*4 mA, Q = 10; phase = asin(2 MHz / f_L).
+let fl_est = ffree/20*(25m*vav/2)/((2/pi)*4m)
+let xs = dfhz/fl_est
+let adler_deg = atan(xs/sqrt(1 - xs^2))*180/pi
+echo "adler_fl_mhz = $&fl_est"
+echo "adler_phase_deg = $&adler_deg"
+.endc

@@ -1,0 +1,94 @@
+# waves.tcl: synthetic waveforms and run folders for the measurement tests.
+# Files are written in the format of ngspice wrdata with wr_singlescale and wr_vecnames (a header of
+# names padded as ngspice pads them, then "% .8e " fields), on a non-uniform time grid whose step
+# alternates between two values. Everything is generated at test time into tests/cases/gen/.
+
+namespace eval waves {
+    variable pi [expr {acos(-1)}]
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable gendir [file join $root tests cases gen]
+}
+
+# waves::write PATH NAMES EXPRS T0 T1 H1 H2 ?VARS? ?SWITCH?
+#   NAMES  column names after "time"; EXPRS the matching Tcl expressions in $t (and in VARS, a dict
+#          of constants, with pi always defined). Steps alternate H1, H2 from T0 up to T1; SWITCH,
+#          a list {TS H1B H2B}, changes the steps to H1B, H2B from TS on.
+proc waves::write {path names exprs t0 t1 h1 h2 {vars {}} {switch {}}} {
+    variable pi
+    dict set vars pi $pi
+    if {[llength $switch]} {
+        lassign $switch ts h1b h2b
+    } else {
+        lassign [list Inf $h1 $h2] ts h1b h2b
+    }
+    set body ""
+    dict for {k v} $vars { append body "set $k [list $v]\n" }
+    append body "set _fh \[open \$path w\]\nfconfigure \$_fh -buffersize 1000000\n"
+    set hdr ""
+    foreach n [linsert $names 0 time] { append hdr [format " %-15s" $n] }
+    append body "puts \$_fh [list $hdr]\n"
+    append body "set t $t0\nset i 0\n"
+    append body "while \{\$t <= $t1\} \{\n"
+    set fmt "% .8e "
+    set args "\$t"
+    foreach e $exprs {
+        append fmt "% .8e "
+        append args " \[expr \{$e\}\]"
+    }
+    append body " puts \$_fh \[format [list $fmt] $args\]\n"
+    append body " set t \[expr \{\$t + (\$t < $ts ? ((\$i & 1) ? $h2 : $h1) : ((\$i & 1) ? $h2b : $h1b))\}\]\n"
+    append body " incr i\n\}\nclose \$_fh\nreturn \$i\n"
+    file mkdir [file dirname $path]
+    return [apply [list path $body] $path]
+}
+
+# waves::par PATH DICT: a parameter file, "name value" a line, as the decks' echo commands write.
+proc waves::par {path d} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    dict for {k v} $d { puts $f "$k $v" }
+    close $f
+}
+
+# waves::run SCRIPT DIR ARGS -> dict {code out err figs}: a post script run as signoff runs it,
+# from the project's root with SIGNOFF_DIR set; figs holds the "name = number" lines of stdout.
+proc waves::run {script dir args} {
+    global env
+    variable root
+    variable gendir
+    set saved [array get env SIGNOFF_DIR]
+    if {$dir eq ""} {
+        unset -nocomplain env(SIGNOFF_DIR)
+    } else {
+        set env(SIGNOFF_DIR) $dir
+    }
+    set of [file join $gendir run.out]
+    set ef [file join $gendir run.err]
+    set code 0
+    set here [pwd]
+    cd $root
+    set failed [catch {exec [info nameofexecutable] [file join meas $script] {*}$args > $of 2> $ef} msg opts]
+    cd $here
+    if {$failed} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set code [lindex $ec 2]
+        } else {
+            set code -1
+        }
+    }
+    unset -nocomplain env(SIGNOFF_DIR)
+    array set env $saved
+    set f [open $of]; set out [read $f]; close $f
+    set f [open $ef]; set err [read $f]; close $f
+    set figs [dict create]
+    foreach line [split [string trimright $out] \n] {
+        if {$line eq ""} continue
+        if {[regexp {^([A-Za-z0-9_]+) = (\S+)$} $line -> n v]} {
+            dict set figs $n $v
+        } else {
+            dict set figs !garbage $line
+        }
+    }
+    return [dict create code $code out $out err $err figs $figs]
+}
