@@ -18,9 +18,13 @@ test:
 # The tests, then the whole sign-off on every configuration, then the open items and the cost.
 check: test signoff
 
+# Every configuration in signoff/ (not the locked limits it includes, nor scratch dev_*.toml).
+CONFIGS = $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	$(SIGNOFF) run $(CONFIG)
-	tclsh tools/sim_cost.tcl build/signoff/cicsom
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; \
+	  tclsh tools/sim_cost.tcl build/signoff/$$(basename $$c .toml); done
 
 clean:
-	rm -rf build tests/cases/gen/*.txt tests/cases/gen/*/
+	rm -rf build
+	find tests/cases/gen -mindepth 1 ! -name .gitignore -exec rm -rf {} +
