@@ -3,10 +3,10 @@ cicsom ripple: 10 mV of 5 MHz supply ripple to the IF output, locked
 * [500 ns, tcar = 700 ns]), then locked by a -30 dBm carrier at f_free + 2 MHz, no RF. From 900 ns the supply
 * carries 10 mV at 5 MHz; meas/post_ripple.tcl takes the 5 MHz amplitude at IFOUT over
 * [1.2 us, 2.2 us] and prints the rejection only if the core stayed locked over that window.
-* VTUNE = 0.75 V in band 0 is the steepest point of the tuning curve at tt (bench core_push), where
+* VTUNE = 0.9 V in band 0 is the steepest point of the tuning curve at tt (bench core_push), where
 * supply ripple turned into tune ripple would be worst (design-review findings R2, R3).
 * Step pinned at 4 ps (about 100 points a cycle; the integrator's shift is common to every segment).
-.param vtune=0.75 band=0 ten=20n vrip=10m trip=900n tcar=700n fif=40meg
+.param vtune=0.9 band=0 ten=20n vrip=10m trip=900n tcar=700n fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(ifout)
 .tran 4p 2.2u 0 4p

@@ -1,7 +1,7 @@
 * cicsom_core: NMOS cross-coupled LC core of the self-oscillating mixer (without the coil, which is
 * the lumped model cicsom_coil between TP, TN and the VDD centre tap).
 * The core is its own LO: the carrier injected into TP locks it, its current-limited swing (set by
-* the 4 mA tail, not by the carrier) commutates the tail current, and the mixing product of the RF
+* the 3 mA tail, not by the carrier) commutates the tail current, and the mixing product of the RF
 * with that LO appears at the common-source node CS, which the IF amplifier senses.
 * Ports:
 *   TP, TN  tank ends (DC at VDD through the coil); the input buffer drives TP, the LO monitor TN.
@@ -13,14 +13,17 @@
 *   VTG     tail gate from the tail block (RC-filtered mirror of the bench bias).
 .subckt cicsom_core TP TN CS VTUNE BAND VBN VTG VDD VSS
 * Cross-coupled pair. Tank loss is R_p = 153 ohm per side (Q = 10), so the critical gm is 6.5 mS;
-* w=80 l=0.15 gives 23.5 mS at 2 mA at ss_cold (21.8 at tt, 20.1 at ff_hot): at least 3x critical
-* at every corner. Minimum length for the least capacitance on the tank; 5 um fingers.
+* w=80 l=0.15 gives about 19 mS at 1.5 mA at ss_cold: 3x critical. Minimum length for the least capacitance on the tank; 5 um fingers.
 XM1 TP TN CS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=89.3 ps=94.6
 XM2 TN TP CS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=89.3 ps=94.6
-* Tail: 80 times the reference (w=4 l=0.5 at 50 uA) = 4 mA, the core's budget; l=0.5 for output
-* resistance, so the tail current (and with it the LO amplitude and the mixing gain) does not follow
-* VDD or the carrier. V_DS is CS, 0.64 V at ss_cold: above its V_DSsat of about 0.2 V.
-XMT CS VTG VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=339 ps=344
+* Tail: 60 times the reference (w=4 l=0.5 at 50 uA) = 3 mA; l=0.5 for output resistance, so the
+* tail current (and with it the LO amplitude and the mixing gain) does not follow VDD or the carrier.
+* 3 mA, not the plan's 4 mA: with 4 mA the swing at ff_hot (1.0 V differential) drove the conducting
+* device so deep into triode at the peaks that the CS node's response to the LO amplitude neared its
+* null, and a stronger carrier (which adds to the amplitude) cut the conversion gain by 6 dB between
+* -30 and -20 dBm; at 3 mA it moves 0.3 dB (docs/notes). The pair still has 19 mS at 1.5 mA at
+* ss_cold, 3x the critical gm. V_DS is CS, 0.64 V at ss_cold: above its V_DSsat of about 0.2 V.
+XMT CS VTG VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=35.5 pd=254 ps=259
 * Varactors and their bias (design-review finding R3, supply ripple is tune ripple). The varactor's
 * capacitance follows V_GS = V(gate) - V(VTI). Both ends are referred to VDD, the tank's own DC level,
 * by currents into poly: the gates sit at VBD = VDD - 50 uA x 4 kohm, the tied source and drain at

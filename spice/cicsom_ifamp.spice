@@ -11,9 +11,9 @@
 *   REP -[1k]-+-[0.6p]-+-[0.4p]-+- GB   SA -[1.5k]-[2p]- SB      FG -[100k]- FLVF (VSS-referred)
 *            0.4p    20k      40k to VCM
 *
-* Sizes are for 1.8 V (1.62-1.98 V), -40 to 85 C. Currents at tt (schematic): replica 270 uA, pair
+* Sizes are for 1.8 V (1.62-1.98 V), -40 to 85 C. Currents at tt (schematic): replica about 200 uA (with the 3 mA core tail), pair
 * 2 x 120 uA, follower 156 uA sink + 50 uA into the 10 kohm load, references 49 + 20 + 49 uA,
-* start window 1.4 uA; 0.81 mA from VDD.
+* start window 1.4 uA; about 0.74 mA from VDD.
 * Gains at tt: filters -2.6 dB, pair +11.2 dB (3.6x), follower -1.7 dB; CS->IFOUT +5.1 dB at 40 MHz.
 * With VBN and VTG at VSS (enable low) every branch is off: the PMOS family's gate rises to VDD,
 * the bias levels VCM and FLV fall to VSS, the follower and its sink are cut off.
@@ -37,8 +37,8 @@ CwIF IFOUT VSS 30f
 * pair devices are nfet_01v8 w=80 l=0.15 nf=16; one finger (w=5) each here, gates and drains at VDD
 XR1 VDD VDD REP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR2 VDD VDD REP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* tail w=320 -> w=20 on VTG: 250 uA at 12.5 uA/um, so REP sits at the CS DC level and follows VDD alike
-XRT REP VTG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=28 ps=28
+* tail w=240 -> w=15 on VTG: 190 uA at 12.5 uA/um, so REP sits at the CS DC level and follows VDD alike
+XRT REP VTG VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.18 as=2.18 pd=21 ps=21
 
 * ---- PMOS bias family ----
 * reference w=4 (the w=4 reference's 50 uA, about 40 uA at tt): the family's gates slew ~1.2 V from
