@@ -94,10 +94,11 @@ while side < 2
 end
 * The hand Adler estimate beside which the measured phase is read (design-review finding R8):
 * f_L = f0/(2Q) * I_d/I_osc with I_d = gm*V_c/2 (gm 25 mS, the input buffer's design value),
-* I_osc = (2/pi)*4 mA, Q = 10; phase = asin(2 MHz / f_L).
-let fl_est = ffree/20*(25m*vav/2)/((2/pi)*4m)
+* I_osc = (2/pi)*3 mA (the core's tail), Q = 10; phase = asin(dfhz / f_L).
+let fl_est = ffree/20*(25m*vav/2)/((2/pi)*3m)
+let fl_mhz = fl_est/1e6
 let xs = dfhz/fl_est
 let adler_deg = atan(xs/sqrt(1 - xs^2))*180/pi
-echo "adler_fl_mhz = $&fl_est"
+echo "adler_fl_mhz = $&fl_mhz"
 echo "adler_phase_deg = $&adler_deg"
 .endc

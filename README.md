@@ -28,7 +28,56 @@ mixer against a replica, so the supply ripple of the chip's logic stays out of t
 
 ## Results
 
-RESULTS_TABLE
+Run: `.ci/run` (the tests, then `signoff run signoff/cicsom.toml`) in a clean clone of commit
+aba214c, 2026-12-21, on 8 cores: verdict **SIGNOFF OPEN** (everything that failed is on
+signoff/pending). Corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
+and C), ff_hot (ff, 1.98 V, 85 C, low R and C); six fixed-seed mismatch samples at tt. Every figure
+is from the **schematic** (no block is drawn yet; wire loads are estimates). The values are copied
+from the run's spec/values.csv and the status from its spec/table.md. The first sixteen rows are
+the specification's (locked); the rest are the project's own budgets from the design review
+(docs/review.md).
+
+| row | limit | unit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| tune_low | <= 2.4 | GHz | 2.247 | 2.136 | 2.373 | met on the schematic |
+| tune_high | >= 2.48 | GHz | 2.623 | 2.486 | 2.766 | met on the schematic |
+| tune_gap | <= 0 | MHz | 0 | 0 | 0 | met on the schematic |
+| lock_time | <= 2000 | ns | 91.92 | 34.47 | 19.25 | met on the schematic |
+| conv_gain | >= -25 | dB | 4.993 | 6.478 | 1.683 | met on the schematic |
+| conv_flat | <= 3 | dB | 0.539 | 0.558 | 0.306 | met on the schematic |
+| ripple_rej | >= 26 | dB | 43.08 | 44.99 | 45.76 | met on the schematic |
+| startup | <= 1000 | ns | 96.42 | 113.1 | 82.66 | met on the schematic |
+| power | <= 25 | mW | 13.9 |  |  | met on the schematic |
+| receive_tt | >= -25 | dB | 4.991 |  |  | met on the schematic |
+| receive | >= -25 | dB | 4.991 | 6.475 | 1.878 | met on the schematic |
+| conv_gain_mm | >= -25 | dB | 4.659 to 5.352 (6 seeds) |  |  | met on the schematic |
+| ripple_mm | >= 26 | dB | 42.64 to 44.27 (6 seeds) |  |  | met on the schematic |
+| model_phase | <= 10 | deg |  |  |  | not measured |
+| lock_weak (stretch) | <= 2000 | ns | 302.1 | 96.43 | 60.84 | met on the schematic (stretch) |
+| fm_sidebands (stretch) | <= -30 | dBc |  |  |  | not measured (stretch) |
+| inbuf_gm | >= 20 | mS | 25.3 | 25.9 | 27.28 | met on the schematic |
+| inbuf_match | <= -10 | dB | -17.34 | -16.53 | -17.31 | met on the schematic |
+| ifamp_supply | <= -46 | dB | -45.39 | -41.57 | -46.36 | missed on the schematic |
+| ifamp_highpass | >= 20 | dB | 24.37 | 22.19 | 26.9 | met on the schematic |
+| ifamp_gain | >= 0, <= 12 | dB | 5.018 | 6.725 | 2.39 | met on the schematic |
+| ifamp_saturated | >= 0 | mV | 316.5 | 192.1 | 188.6 | met on the schematic |
+| ifamp_settle | <= 900 | ns | 675 | 700 | 425 | met on the schematic |
+| lomon_gain | >= -10 | dB | -4.428 | -3.825 | -4.146 | met on the schematic |
+| pushing | <= 20 | MHz/V | 29.15 | 35.59 | 24.52 | missed on the schematic |
+| lock_step | >= 1 |  | 1 | 1 | 1 | met on the schematic |
+
+Not in that run: the row ifamp_dc_mm (IFOUT's DC level under mismatch, finding R4), added after it.
+`signoff sim` of bench ifamp at tt with six seeds gave 0.471-0.527 V against 0.3-0.8 V (schematic).
+
+Open: model_phase and fm_sidebands wait for the Adler model. ifamp_supply and pushing miss the
+project's own budgets; the specified rows that they serve are met (ripple_rej 43-46 dB against
+26 dB). The drawn core, the model, the datasheet, make crossings and the band-select logic are
+not built. signoff/pending gives each item with its reason.
+
+Cost of simulation (design-review finding R9), from the same run (tools/sim_cost.tcl):
+- 83.8 us of whole-macro transient in 36 ngspice runs took 16,010 s of ngspice time: 191 s per
+  simulated microsecond on one thread, at the pinned 4 ps step (2 ps in tuning).
+- `make check` took 39 min on 8 cores, against the 30 min aim and the 120 min limit.
 
 ## Use
 
