@@ -14,3 +14,5 @@ in the final sizing); tails and the PMOS bias family stay pfet_01v8, l=2, wide (
 The NMOS mirror load is nfet_01v8_lvt so its VGS (about 0.5 V) keeps the pair saturated at ff_hot,
 where the lvt PMOS threshold is lowest. Saturation margin (ifamp bench, sat_min_mv) after the fix:
 301 mV tt, 206 mV ss_cold, 215 mV ff_hot.
+
+**Run.** Schematic: the IF amplifier's block bench (bench ifamp, .op and .ac) through `signoff sim` at the corners named, on the version of the block that the note describes.

@@ -17,3 +17,5 @@ which costs one VGS of headroom: the follower keeps 0.27 V of saturation margin 
 drain node). IFOUT DC still follows the VSS-referred gate level. This departs from a plain follower
 with its drain at VDD; the ifamp bench's psr5_db is the figure that shows it (-50.9 dB tt,
 -48.2 dB ss_cold, -51.7 dB ff_hot).
+
+**Run.** Schematic: the IF amplifier's block bench (bench ifamp, .op and .ac) through `signoff sim` at the corners named, on the version of the block that the note describes.

@@ -13,3 +13,5 @@ common mode 0.45 V, lvt threshold 0.12 V). Output resistance was r_o-limited, no
 resistance; degeneration 1.5 kohm in series with 2 pF. Remaining differential gain 11.2 dB tt,
 12.1 dB ss_cold, 9.9 dB ff_hot (gm and r_o still set about 2 dB of it); chain gain CS->IFOUT at
 40 MHz 5.1 / 6.7 / 2.8 dB.
+
+**Run.** Schematic: the IF amplifier's block bench (bench ifamp, .op and .ac) through `signoff sim` at the corners named, on the version of the block that the note describes.

@@ -15,3 +15,5 @@ sources then sets the gate ripple, so the gate needs a low impedance to VDD.
 200 kohm and 3 pF; input common-mode node decoupled by 6 pF. psr5_db at ss_cold -48.2 dB. Under
 mismatch (6 seeds) the worst sample is -48.0 dB at tt and -45.7 dB at ss_cold: the ss_cold margin is
 thin.
+
+**Run.** Schematic: the IF amplifier's block bench (bench ifamp, .op and .ac) through `signoff sim` at the corners named, on the version of the block that the note describes.

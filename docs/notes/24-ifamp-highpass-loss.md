@@ -14,3 +14,5 @@ than about 2 dB of loss even unloaded, and RC corner spread takes the rest.
 sections move down to 13 MHz (0.6 pF, 20 kohm) and 10 MHz (0.4 pF, 40 kohm). The passive pair alone
 now gives 14.4 dB (tt), 12.6 dB (ss_cold), 16.6 dB (ff_hot) between 5 and 40 MHz; the whole chain
 CS->IFOUT gives hp_rej_db 24.2, 21.8 and 27.1 dB, with 2.1-3.3 dB of filter loss at 40 MHz.
+
+**Run.** Schematic: the IF amplifier's block bench (bench ifamp, .op and .ac) through `signoff sim` at the corners named, on the version of the block that the note describes.

@@ -21,3 +21,5 @@ current but raise the cascode's peak Vds at ff_hot (TP at 2.38 V) to about 2 V, 
 current's supply sensitivity is a low-frequency common-mode current into TP that the coil's centre
 tap returns to VDD (10 mV of ripple moves it by about 14 uA). Power at ff_hot is 0.6 mA above the
 typical budget; the power row is judged at tt only.
+
+**Run.** Schematic: bench inbuf (.op) through `signoff sim` at tt, ss_cold and ff_hot, and at 1.62 and 1.98 V at tt.

@@ -16,3 +16,5 @@ about five time constants.
 the edge at tt (150 and 220 ns at ss_cold). At 2.44 GHz the feed still loads the 25 ohm that drives
 the gate by only 0.4 % (gm 25.3 mS at tt, unchanged). The bias current now sets the limit; going
 further would need a larger reference branch.
+
+**Run.** Schematic: a transient of the input buffer alone with its bias stepped on (outside the committed benches), through ngspice with the kit's tt and ss_cold models.

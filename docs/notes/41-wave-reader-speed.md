@@ -14,3 +14,5 @@ convert exactly that many numbers), in a loop compiled for that file. The checks
 make run once over the whole text: a character class (letters other than e refuse nan and inf) and
 the total count of fields (a field such as 1.2.3 scans as two numbers). Result: 8-9 s for the same
 file, with every row still checked.
+
+**Run.** Timed on a synthetic 1.5 M-row file that the tests' waveform generator wrote; no simulation.

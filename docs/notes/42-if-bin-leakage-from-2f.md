@@ -13,3 +13,5 @@ A_2f·f_IF/(N_IF·π·2f_c), 1.6e-4 of the residue for 16 IF periods: under 0.05
 residue at IFOUT stays below about 30 times the IF amplitude (the IF amplifier's matched LPF sets
 it). A larger residue would want a window of whole periods of both tones, or a tapered window,
 which the bench definitions do not use.
+
+**Run.** Synthetic waveforms from the tests' generator, measured by the Tcl measures; no simulation.
