@@ -11,5 +11,16 @@ has a higher threshold. The tune level fell to 0.26-0.31 V and put the sink into
 frequency moved 40 MHz down. Their output conductance was hardly better either: 6.7 uA/V at 160 uA.
 Length alone does not fix it in this kit.
 
-**Fix.** Reverted to l=0.5. Still open (signoff/pending, row pushing): cascodes on the two sinks and
-on the tune transconductor, biased from a VSS-referred level, for about 20x the output resistance.
+**Fix.** Reverted to l=0.5. A diagnosis then showed that the sinks were not the cause. The runs
+were scratch copies of the core with the tail and the coil, capacitive stand-ins for the input
+buffer and the LO monitor, tt, band 0, VTUNE 0.9 V, the frequency settled at 1.75 V and at 1.85 V:
+- As built: +46 MHz/V, and the tune level follows VDD by 0.93 V/V.
+- With ideal current sources in place of the tune network's two sinks (diagnosis only): +79 MHz/V,
+  and the tune level follows VDD by 1.01 V/V.
+- With the tail an ideal 3 mA source too: +82 MHz/V. The amplitude moved 0.6 %.
+So the sinks' output conductance offsets part of the pushing; it does not cause it. Neither does the
+tail. What remains is a capacitance that VDD itself sets. The likeliest is the varactor's gate-to-body
+depletion capacitance: the gate is VDD-referred, but an nfet_01v8's body is the VSS-tied substrate,
+and off inversion the gate sees it. The pair's and the switch's drain junctions, reverse-biased by
+VDD, add a little. Cascoding the sinks would raise the pushing, so the row stays open
+(signoff/pending) with this analysis.
