@@ -29,7 +29,7 @@ mixer against a replica, so the supply ripple of the chip's logic stays out of t
 ## Results
 
 Run: `.ci/run` (the tests, then `signoff run signoff/cicsom.toml`) in a clean clone of commit
-aba214c, 2026-12-21, on 8 cores: verdict **SIGNOFF OPEN** (everything that failed is on
+d5883ea, 2026-12-21, on 8 cores: verdict **SIGNOFF OPEN** (everything that failed is on
 signoff/pending). Corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
 and C), ff_hot (ff, 1.98 V, 85 C, low R and C); six fixed-seed mismatch samples at tt. Every figure
 is from the **schematic** (no block is drawn yet; wire loads are estimates). The values are copied
@@ -60,14 +60,12 @@ the specification's (locked); the rest are the project's own budgets from the de
 | ifamp_supply | <= -46 | dB | -45.39 | -41.57 | -46.36 | missed on the schematic |
 | ifamp_highpass | >= 20 | dB | 24.37 | 22.19 | 26.9 | met on the schematic |
 | ifamp_gain | >= 0, <= 12 | dB | 5.018 | 6.725 | 2.39 | met on the schematic |
+| ifamp_dc_mm | >= 0.3, <= 0.8 | V | 0.4712 to 0.5273 (6 seeds) |  |  | met on the schematic |
 | ifamp_saturated | >= 0 | mV | 316.5 | 192.1 | 188.6 | met on the schematic |
 | ifamp_settle | <= 900 | ns | 675 | 700 | 425 | met on the schematic |
 | lomon_gain | >= -10 | dB | -4.428 | -3.825 | -4.146 | met on the schematic |
 | pushing | <= 20 | MHz/V | 29.15 | 35.59 | 24.52 | missed on the schematic |
 | lock_step | >= 1 |  | 1 | 1 | 1 | met on the schematic |
-
-Not in that run: the row ifamp_dc_mm (IFOUT's DC level under mismatch, finding R4), added after it.
-`signoff sim` of bench ifamp at tt with six seeds gave 0.471-0.527 V against 0.3-0.8 V (schematic).
 
 Open: model_phase and fm_sidebands wait for the Adler model. ifamp_supply and pushing miss the
 project's own budgets; the specified rows that they serve are met (ripple_rej 43-46 dB against
@@ -75,9 +73,9 @@ project's own budgets; the specified rows that they serve are met (ripple_rej 43
 not built. signoff/pending gives each item with its reason.
 
 Cost of simulation (design-review finding R9), from the same run (tools/sim_cost.tcl):
-- 83.8 us of whole-macro transient in 36 ngspice runs took 16,010 s of ngspice time: 191 s per
+- 83.8 us of whole-macro transient in 36 ngspice runs took 17,310 s of ngspice time: 207 s per
   simulated microsecond on one thread, at the pinned 4 ps step (2 ps in tuning).
-- `make check` took 39 min on 8 cores, against the 30 min aim and the 120 min limit.
+- `make check` took 42 min on 8 cores, against the 30 min aim and the 120 min limit.
 
 ## Use
 
