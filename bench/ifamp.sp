@@ -13,7 +13,8 @@ RSUP vs vddn 0.1
 VSNS vddn vdda 0
 
 * bias stand-in for the tail block: 50 uA into a diode nfet w=4 l=0.5 gives VBN; VTG = VBN through
-* 30k and 2.3 pF (the tail's filter with the core tail's gate, 70 ns); RENL is the enable-low pull-down
+* 30k and 2.3 pF (70 ns, slower than the tail block's own 40 ns filter, so the settling figure is
+* pessimistic); RENL is the enable-low pull-down
 * (open while enabled). In the transient the 50 uA turns on at 20 ns (1 ns edge) and the pull-down,
 * 1 kohm like the tail's enable switch, opens at the same time; .op and .ac see the enabled state.
 IREF vddn vbn DC 50u PULSE(0 50u 20n 1n 1n 10u 20u)

@@ -13,7 +13,7 @@
 *
 * Sizes are for 1.8 V (1.62-1.98 V), -40 to 85 C. Currents at tt (schematic): replica about 200 uA (with the 3 mA core tail), pair
 * 2 x 120 uA, follower 156 uA sink + 50 uA into the 10 kohm load, references 49 + 20 + 49 uA,
-* start window 1.4 uA; about 0.74 mA from VDD.
+* start window 1.4 uA; 0.75 mA from VDD (bench ifamp, tt, CI run of d5883ea).
 * Gains at tt: filters -2.6 dB, pair +11.2 dB (3.6x), follower -1.7 dB; CS->IFOUT +5.1 dB at 40 MHz.
 * With VBN and VTG at VSS (enable low) every branch is off: the PMOS family's gate rises to VDD,
 * the bias levels VCM and FLV fall to VSS, the follower and its sink are cut off.
