@@ -4,7 +4,7 @@
 SIGNOFF ?= signoff
 CONFIG  ?= signoff/cicsom.toml
 
-.PHONY: sim test check signoff crossings clean layout layout-png
+.PHONY: sim test check signoff crossings lockrange clean layout layout-png
 
 # The main function at typical: from the enable edge, lock to a -30 dBm carrier 2 MHz from
 # free-running and convert a -40 dBm RF 40 MHz away; prints cg_db and power_mw (the core extracted,
@@ -12,9 +12,11 @@ CONFIG  ?= signoff/cicsom.toml
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) receive --corner tt
 
-# The Tcl measures' own cases (tcltest); ends with 'N passed, M failed'.
+# The Tcl measures' own cases (tcltest; ends with 'N passed, M failed'), then the model's
+# self-checking bench in Icarus (ends with 'model bench: N checks passed, M failed').
 test:
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory model-test
 
 # The tests, then the whole sign-off on every configuration, then the open items and the cost.
 check: test layout signoff
@@ -60,6 +62,22 @@ crossings: layout
 	tclsh tools/crossings.tcl build/signoff/crossings doc/crossings.md \
 	  "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench meas crossings || echo ' with uncommitted changes')"
 
+# Outside CI: the lock range against carrier power, the Adler model's sweep and the transistor points
+# at -40, -30 and -20 dBm at the three corners (curves/lockrange.toml), then doc/data/lockrange.csv
+# from the run (tools/lockrange.tcl).
+lockrange: layout
+	$(SIGNOFF) run curves/lockrange.toml -j 4
+	tclsh tools/lockrange.tcl build/signoff/lockrange doc/data/lockrange.csv \
+	  "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- spice layout bench meas models curves tools/lockrange.tcl)" || echo ' with uncommitted changes')"
+
 clean:
 	rm -rf build
 	find tests/cases/gen -mindepth 1 ! -name .gitignore -exec rm -rf {} +
+
+# The timed Adler model in Icarus: model-build, model-test (its self-checking bench and the inputs
+# it must refuse).
+include models/model.mk
+
+# Outside CI: the datasheet's transistor curves (make curves) and its plots from the committed CSVs
+# (make plots, gnuplot).
+include curves.mk
