@@ -6,8 +6,8 @@
 #          start, its window's start; level 0 starts at t_car_s)
 #   writes curve_cg.dat: "pdbm cg_db", one line a level, cg_db "unlocked" where the core is not
 #          locked by the definitions' rules
-#   prints f_free_ghz, band, vtune_v, n_locked (levels with a gain), and cg_mNN_db (NN the carrier's
-#          dBm without its sign) at each locked level
+#   prints f_free_ghz, band, vtune_v, n_locked (levels with a gain), and cg_mNN_db (cg_pNN_db above 0 dBm;
+#          NN the carrier's dBm without its sign) at each locked level
 # Each window is [w_t0, w_t0 + n_if_periods/f_if_hz] (at least 400 ns); it must start at least
 # 100 ns after its level began and end by the next level's start (t_end_s for the last), 20 ps
 # allowed for the deck's six-digit echo. The gain and the lock judge are post_convert.tcl's: cg =
@@ -98,7 +98,7 @@ post post_curve_cg {
         set locked [dict get $lw locked]
         puts stderr "post_curve_cg: level $k ([format %g $p] dBm): [dict get $lw reason]; IFOUT [format %.4g [expr {$a*1e3}]] mV, [format %.2f $cg] dB[expr {$locked ? "" : ", not printed"}]"
         if {$locked} {
-            figure cg_m[expr {abs(int(round($p)))}]_db $cg %.3f
+            figure cg_[expr {$p < 0 ? "m" : "p"}][expr {abs(int(round($p)))}]_db $cg %.3f
             lappend lines [format "%g %.3f" $p $cg]
             incr nl
         } else {

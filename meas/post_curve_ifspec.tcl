@@ -16,8 +16,9 @@
 # w_n = 0.5 - 0.5*cos(2*pi*(n + 1/2)/N), then the DFT at each frequency by the Goertzel recursion;
 # level = 2|X(f)|/sum(w) (the window's coherent gain taken out, so a tone of peak A reads A); at 0,
 # the window-weighted mean level, which is taken out before the DFT. Over 2 us the bins are 0.5 MHz
-# apart: a tone on a bin (the IF and its harmonics, 80 IF periods) reads true, one halfway between
-# bins 1.4 dB low; the Hann window's sidelobes fall off 18 dB an octave.
+# apart and the scan steps every 0.25 MHz: a tone on a bin (the IF and its harmonics, 80 IF
+# periods) or halfway between bins falls on a scan point and reads true; one between scan points
+# reads at most 0.35 dB low; the Hann window's sidelobes fall off 18 dB an octave.
 
 source [file join [file dirname [file normalize [info script]]] cicsom_meas.tcl]
 namespace import cicsom::meas::*

@@ -47,8 +47,13 @@ proc curves::dat {path columns} {
     foreach line [lrange $lines 1 end] {
         incr ln
         if {[catch {llength $line} n] || $n != [llength $columns]} { error "$path line $ln: garbled line '$line'" }
-        foreach x $line {
-            if {![string is double -strict $x] && $x ne "unlocked"} { error "$path line $ln: '$x' is not a number" }
+        foreach x $line col $columns {
+            # "unlocked" stands only for a conversion gain (the curve_cg post prints no gain where
+            # the core is not locked); every other field is a finite number
+            if {$x eq "unlocked" && $col eq "cg_db"} continue
+            if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
+                error "$path line $ln: '$x' is not a number"
+            }
         }
         lappend rows $line
     }

@@ -34,7 +34,10 @@ proc lockrange::slurp {path} {
 proc lockrange::transistor {run corner p} {
     set log [file join $run spec lockrange_m$p $corner post.log]
     set r [cicsom::model::read_figures [slurp $log] {offset_p_mhz offset_m_mhz phase_half_deg} $log]
-    set dth [expr {2*abs([dict get $r phase_half_deg])}]
+    # phase_half_deg is half of (phase of the carrier above) - (phase of the one below), negative
+    # by Adler's law; lock_range takes the below side's phase less the above side's and refuses
+    # a difference of the wrong sign (sides or phase reversed)
+    set dth [expr {0.0 - 2*[dict get $r phase_half_deg]}]
     set fl [cicsom::model::lock_range [expr {[dict get $r offset_p_mhz]*1e6}] \
         [expr {[dict get $r offset_m_mhz]*1e6}] $dth]
     return [list -$p [expr {$fl/1e6}]]
@@ -49,6 +52,7 @@ proc lockrange::model {run corner} {
         set f [split $line ,]
         if {[llength $f] != 4 || [lindex $f 0] ne $corner} { error "$csv: garbled line \"$line\"" }
         lassign $f c p fs ff
+        cicsom::model::num $ff $csv
         lappend out [list [cicsom::model::num $p $csv] \
             [expr {[cicsom::model::num $fs $csv]/1e6}]]
     }
