@@ -183,9 +183,14 @@ Findings
      - beyond -30..-20 dBm; under 10 dB of carrier from the null at ff_hot
      - none yet: beyond the specified carrier range, which ``conv_gain`` and ``conv_flat`` judge;
        a strong-carrier setting is later work (cicsom architecture, Order, step 4)
-     - conversion gain from -40 to -5 dBm at three corners, a datasheet curve outside CI: not
-       built (``signoff/pending``: datasheet)
-     - not run. In range: 0.47 / 0.24 / 0.11 dB
+     - conversion gain from -40 to -5 dBm at three corners, a datasheet curve outside CI
+       (``make curves``, ``curves/curves.toml``, bench ``curve_cg``; ``doc/data/cg_vs_carrier.csv``,
+       ``doc/plots/cg_vs_carrier.png``)
+     - ``make curves`` at 52f3891 (core extracted): at -10 dBm -0.05 / 2.39 / -4.89 dB, 5.5 / 4.6 /
+       5.6 dB below the -30 dBm gain (not 21 dB at ff_hot as at 618611b; the tuning, the tune
+       network and the drawn core changed since, and which change moved it was not run); at -5 dBm
+       -9.54 / -24.0 / -16.2 dB, 15.0 / 31.0 / 17.0 dB below, ss_cold now the worst. -35 to -15 dBm
+       within 0.9 dB of -30 dBm at every corner. In range: 0.47 / 0.24 / 0.11 dB
    * - R16
      - tone measures read IFOUT's settling as signal: 37.4-51.0 dB for 45.35
      - false rejection and gain figures

@@ -69,3 +69,24 @@ proc failed {r pattern} {
     list [expr {[dict get $r code] != 0}] [string trim [dict get $r out]] \
         [string match $pattern [dict get $r err]]
 }
+
+# slurp PATH -> the file's text
+proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+
+# tool SCRIPT ARGS -> dict {code out err}: a tools/ script run from the project's root
+proc tool {script args} {
+    set of [file join $::waves::gendir tool[pid].out]
+    set ef [file join $::waves::gendir tool[pid].err]
+    set here [pwd]
+    cd $::root
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join tools $script] {*}$args > $of 2> $ef} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    cd $here
+    set out [slurp $of]
+    set err [slurp $ef]
+    file delete $of $ef
+    return [dict create code $code out $out err $err]
+}

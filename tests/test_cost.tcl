@@ -23,6 +23,16 @@ test cost-1 {sums every sim_us line of a run and the seconds of each run; known 
     list [lsort -index 0 $r] [lindex [split [report $r] \n] end]
 } -result {{{convert tt 2.4 240} {lock tt 4.0 480}} {transient simulated: 6.40 us in 2 ngspice runs' 720 s (112.5 s per us, one thread a run)}}
 
+test cost-5 {a command bench's own runs (spec/model/tt/core, .../macro) count under the bench, named by corner and run} -setup {
+    file delete -force $G
+    run model tt/core "sim_us 3.16\n" 300
+    run model tt/macro "sim_us 1.66\n" 180
+    run lock tt "sim_us 1\n" 100
+} -body {
+    set r [cost_of $G/spec]
+    list [lsort -index 1 $r] [lindex [split [report $r] \n] end]
+} -result {{{lock tt 1.0 100} {model tt/core 3.16 300} {model tt/macro 1.66 180}} {transient simulated: 5.82 us in 3 ngspice runs' 580 s (99.7 s per us, one thread a run)}}
+
 test cost-2 {a garbled sim_us line is an error} -setup {
     file delete -force $G
     run lock tt "sim_us 2.x\n" 10

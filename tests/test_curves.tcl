@@ -19,7 +19,6 @@ set pi [expr {acos(-1)}]
 # db20 X: 20*log10(X)
 proc db20 {x} { expr {20.0 * log10($x)} }
 # slurp PATH -> the file's text
-proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 # datlines PATH -> the file's lines, the trailing newline dropped
 proc datlines {path} { split [string trimright [slurp $path] \n] \n }
 # rows_near ROWS EXPECT TOL: 1 when ROWS (lists of fields) match EXPECT field by field, numbers
@@ -568,23 +567,6 @@ test curves-startup-6 {a missing record, one without vd, or a bin holding no sam
 # =============================================================================================
 # tools/curves.tcl on a synthetic run folder: spec/BENCH/CORNER/{BENCH.dat, post.log, cells.spice}.
 
-# tool SCRIPT ARGS -> dict {code out err}: a tools/ script run from the project's root
-proc tool {script args} {
-    set of [file join $::waves::gendir tool[pid].out]
-    set ef [file join $::waves::gendir tool[pid].err]
-    set here [pwd]
-    cd $::root
-    set code 0
-    if {[catch {exec [info nameofexecutable] [file join tools $script] {*}$args > $of 2> $ef} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    cd $here
-    set out [slurp $of]
-    set err [slurp $ef]
-    file delete $of $ef
-    return [dict create code $code out $out err $err]
-}
 # tfailed R PATTERN: exited non-zero, said PATTERN on stderr
 proc tfailed {r pattern} {
     list [expr {[dict get $r code] != 0}] [string match $pattern [dict get $r err]]

@@ -12,25 +12,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set G [fresh [file join $waves::gendir lockrange]]
 set pi [expr {acos(-1)}]
 
-proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 
-# tool ARGS -> dict {code out err}: tools/lockrange.tcl run from the project's root
-proc tool {args} {
-    set of [file join $::waves::gendir lr[pid].out]
-    set ef [file join $::waves::gendir lr[pid].err]
-    set here [pwd]
-    cd $::root
-    set code 0
-    if {[catch {exec [info nameofexecutable] [file join tools lockrange.tcl] {*}$args > $of 2> $ef} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    cd $here
-    set out [slurp $of]
-    set err [slurp $ef]
-    file delete $of $ef
-    return [dict create code $code out $out err $err]
-}
 
 # half DFP DFM FL (MHz) -> phase_half_deg by Adler's law, the + side lagging
 proc half {dfp dfm fl} {
@@ -84,14 +66,14 @@ proc rows {path} { lsearch -all -inline -not -glob [split [string trim [slurp $p
 test lockrange-1 {a whole run: each corner's model, transistor and Adler rows, in order} -body {
     set run [lr_make l1]
     set out [file join $::G l1 lockrange.csv]
-    set r [tool $run $out abc1234]
+    set r [tool lockrange.tcl $run $out abc1234]
     list [dict get $r code] [rows $out]
 } -result {0 {corner,pdbm,source,flock_mhz tt,-45,model,1.4491 tt,-40,model,2.5770 tt,-30,model,8.1500 tt,-40,transistor,4.0000 tt,-30,transistor,10.0000 tt,-20,transistor,16.0000 tt,-45,adler,1.4199 tt,-40,adler,2.5250 tt,-30,adler,7.9849 ss_cold,-45,model,1.2000 ss_cold,-30,model,6.5000 ss_cold,-40,transistor,2.5000 ss_cold,-30,transistor,6.0000 ss_cold,-20,transistor,20.0000 ss_cold,-45,adler,1.4199 ss_cold,-30,adler,7.9849 ff_hot,-42.5,model,2.2000 ff_hot,-20,model,20.0000 ff_hot,-40,transistor,5.0000 ff_hot,-30,transistor,8.0000 ff_hot,-20,transistor,40.0000 ff_hot,-42.5,adler,1.8935 ff_hot,-20,adler,25.2504}}
 
 test lockrange-2 {the '#' lines name the commit and the sources} -body {
     set run [lr_make l2]
     set out [file join $::G l2 lockrange.csv]
-    tool $run $out "abc1234 with uncommitted changes"
+    tool lockrange.tcl $run $out "abc1234 with uncommitted changes"
     set h [lsearch -all -inline -glob [split [slurp $out] \n] #*]
     list [llength $h] [string match {*at commit abc1234 with uncommitted changes. model: the Adler model*} [join $h " "]]
 } -result {5 1}
@@ -103,7 +85,7 @@ test lockrange-3 {the macro's logged point at -30 dBm, tt: f_L 8.0929 MHz} -body
     set run [lr_make l3]
     lr_log $run tt 30 4.0083 -4.0042 -29.672
     set out [file join $::G l3 lockrange.csv]
-    set r [tool $run $out abc1234]
+    set r [tool lockrange.tcl $run $out abc1234]
     list [dict get $r code] [lsearch -inline [rows $out] tt,-30,transistor,*]
 } -result {0 tt,-30,transistor,8.0929}
 
@@ -112,20 +94,20 @@ test lockrange-4 {offsets swapped (+ side negative, - side positive) fail, writi
     set run [lr_make l4]
     lr_log $run ss_cold 20 -2 2 [half 2 -2 20]
     set out [file join $::G l4 lockrange.csv]
-    set r [tool $run $out abc1234]
+    set r [tool lockrange.tcl $run $out abc1234]
     list [dict get $r code] [string match {*offsets -2000000.0 and 2000000.0 are not above and below zero*} [dict get $r err]] \
         [file exists $out]
 } -result {1 1 0}
 
 # The sign of the phase difference: by Adler's law the side above f_free lags, so phase_half_deg =
 # wrap(phase_p - phase_m)/2 is negative (cicsom::model::lock_range refuses a difference outside
-# (0, 180) deg). The tool takes 2*abs(phase_half_deg), so a positive one, sides swapped or the
-# phase's sign reversed, passes as the same lock range.
+# (0, 180) deg). A positive one (sides swapped or the phase's sign reversed) must fail, not pass as
+# the same lock range (it did while the tool took 2*abs(phase_half_deg)).
 test lockrange-5 {a phase difference of the wrong sign (phase_half_deg > 0) fails} -body {
     set run [lr_make l5]
     lr_log $run tt 30 3 -5 [expr {-[half 3 -5 10]}]
     set out [file join $::G l5 lockrange.csv]
-    set r [tool $run $out abc1234]
+    set r [tool lockrange.tcl $run $out abc1234]
     list [expr {[dict get $r code] != 0}] [file exists $out]
 } -result {1 0}
 
@@ -139,7 +121,7 @@ test lockrange-6 {a side that did not lock (no phase_half_deg), a phase of 0, or
         set run [lr_make l6$k]
         lr_log $run ff_hot 40 4 -2 $h
         set o [file join $::G l6$k lockrange.csv]
-        set r [tool $run $o abc1234]
+        set r [tool lockrange.tcl $run $o abc1234]
         lappend out [list [dict get $r code] [string match $pat [dict get $r err]] [file exists $o]]
     }
     set out
@@ -159,7 +141,7 @@ test lockrange-7 {a missing model sweep or post.log, or a figure that is not a n
             c { lr_log $run tt 40 2 4.0x -30 }
         }
         set o [file join $::G l7$k lockrange.csv]
-        set r [tool $run $o abc1234]
+        set r [tool lockrange.tcl $run $o abc1234]
         lappend out [list [dict get $r code] [string match $pat [dict get $r err]] [file exists $o]]
     }
     set out
@@ -171,7 +153,7 @@ test lockrange-8 {an incomplete run leaves the old CSV untouched} -body {
     file delete [file join $run spec lockrange_m40 tt post.log]
     set o [file join $::G l8 lockrange.csv]
     put $o "old\n"
-    set r [tool $run $o abc1234]
+    set r [tool lockrange.tcl $run $o abc1234]
     list [dict get $r code] [slurp $o]
 } -result {1 {old
 }}
@@ -187,7 +169,7 @@ test lockrange-9 {a garbled model sweep fails: another corner's row, a field too
         set run [lr_make l9$k]
         put [file join $run spec model tt lockrange.csv] $text
         set o [file join $::G l9$k lockrange.csv]
-        set r [tool $run $o abc1234]
+        set r [tool lockrange.tcl $run $o abc1234]
         lappend out [list [dict get $r code] [string match $pat [dict get $r err]] [file exists $o]]
     }
     set out
@@ -200,11 +182,11 @@ test lockrange-10 {a garbled formula column in the model sweep fails} -body {
     put [file join $run spec model ss_cold lockrange.csv] \
         "corner,pdbm,flock_sim_hz,flock_formula_hz\nss_cold,-45,1.2e6,x\nss_cold,-30,6.5e6,6.4e6\n"
     set o [file join $::G l10 lockrange.csv]
-    list [expr {[dict get [tool $run $o abc1234] code] != 0}] [file exists $o]
+    list [expr {[dict get [tool lockrange.tcl $run $o abc1234] code] != 0}] [file exists $o]
 } -result {1 0}
 
 test lockrange-11 {the wrong number of arguments: usage, exit 2} -body {
-    set r [tool a b]
+    set r [tool lockrange.tcl a b]
     list [dict get $r code] [string match {usage: tclsh tools/lockrange.tcl RUN_FOLDER OUT.csv COMMIT*} [dict get $r err]]
 } -result {2 1}
 

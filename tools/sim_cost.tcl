@@ -1,6 +1,7 @@
 # sim_cost.tcl: the transient simulated by a sign-off run and what it cost (design-review finding R9).
 # Usage: tclsh tools/sim_cost.tcl RUN_FOLDER   (e.g. build/signoff/cicsom)
-# Reads every run.log under RUN_FOLDER/spec: the decks write one line "sim_us X" after each transient
+# Reads every run.log under RUN_FOLDER/spec (a deck's, or one of a command bench's own runs in a
+# folder of its run folder, as the model bench's): the decks write one line "sim_us X" after each transient
 # (its simulated length in us); a run's ngspice time is its run.log's last change less the start of
 # the run (run.log.cmd, written when ngspice starts). Prints one line a bench and the totals. A run
 # folder without run.log.cmd, or a run.log line "sim_us" that is not a number, is an error.
@@ -19,7 +20,9 @@ proc cost_of {folder} {
         }
         close $f
         set secs [expr {[file mtime $log] - [file mtime $dir/run.log.cmd]}]
-        lappend rows [list [file tail [file dirname $dir]] [file tail $dir] $us $secs]
+        # FOLDER/BENCH/CORNER/run.log, or a command bench's own runs FOLDER/BENCH/CORNER/RUN/run.log
+        set rel [lrange [file split $dir] [llength [file split $folder]] end]
+        lappend rows [list [lindex $rel 0] [join [lrange $rel 1 end] /] $us $secs]
     }
     return $rows
 }

@@ -121,13 +121,14 @@ Cost of simulation (design-review findings R9, R22), from the same run (tools/si
 ## Use
 
 Two commands do all the set-up on a fresh machine with this project's tools (signoff, ngspice 45,
-Magic and the SKY130 kit under $PDK_ROOT, tclsh with tcllib):
+Magic and the SKY130 kit under $PDK_ROOT, tclsh with tcllib, Icarus Verilog's iverilog and vvp):
 
     make sim      # the main job: draws and extracts the core (make layout), then the whole macro
                   # at typical from the enable edge, finding its channel, locking and converting
                   # (bench receive); prints cg_db and power_mw
-    make check    # the Tcl measures' cases (tests/), the core drawn and extracted, then
-                  # `signoff run` on every configuration in signoff/ and the transient's cost
+    make check    # the Tcl measures' cases (tests/) and the model's self-checking bench
+                  # (make test), the core drawn and extracted, then `signoff run` on every
+                  # configuration in signoff/ and the transient's cost
 
 `signoff` is the sign-off tool this project needs: it runs the benches at every corner and with
 mismatch, judges every figure against the locked limits (signoff/cicsom.limits.toml), and for the
@@ -137,7 +138,16 @@ open items, signoff/pending, which CI prints. CI is `.ci/run`.
 
 Outside CI: `make layout` (the core alone, into build/layout/), `make layout-png`
 (doc/core_layout.png from it), `make crossings` (each block's shortest bench and the tuning bench
-at the crossings of the specification's ranges; writes doc/crossings.md).
+at the crossings of the specification's ranges; writes doc/crossings.md), `make curves` (the
+datasheet's transistor curves: conversion gain against carrier power, tuning, the IF spectrum,
+start-up; writes doc/data/*.csv), `make lockrange` (the model's lock-range sweep and the transistor
+points at -40, -30 and -20 dBm; writes doc/data/lockrange.csv), `make plots` (doc/plots/*.png from
+those CSVs with gnuplot, which CI does not need: `apt-get install gnuplot-nox`), `make model-test`
+(the model's self-checking bench alone; `make test` runs it too).
+
+The datasheet is doc/datasheet.md: pins, conditions, every row at each corner (its table written by
+tools/datasheet.tcl from a whole sign-off run), the model's parameters, the noise estimate and the
+main curves.
 
 ## Layout of the project
 
@@ -147,10 +157,21 @@ at the crossings of the specification's ranges; writes doc/crossings.md).
   render_png.py draws doc/core_layout.png from the built GDS.
 - bench/: plain ngspice decks. The whole-macro benches include bench/cicsom_frame.inc (the
   specification's sources and loads); every injecting bench finds its own channel with
-  bench/channel.inc; inbuf, lomon, ifamp and reenable are block benches; core_osc is the drawn core's.
+  bench/channel.inc; inbuf, lomon, ifamp, reenable and noise are block benches; core_osc is the
+  drawn core's; model_*.sp are the model bench's block and macro runs; curve_*.sp and
+  lockrange_m*.sp are the outside-CI curves'.
 - meas/: Tcl post scripts that measure the decks' waveforms (frequency, lock, tone amplitude, start),
-  tested by tests/ on synthetic waveforms; tools/sim_cost.tcl reports the simulation cost,
-  tools/crossings.tcl writes the crossings page.
+  the model's parameters from its block runs (cicsom_model.tcl) and the IF's sidebands
+  (cicsom_spur.tcl), tested by tests/ on synthetic waveforms and logs; tools/sim_cost.tcl reports
+  the simulation cost, tools/crossings.tcl writes the crossings page, tools/curves.tcl,
+  tools/lockrange.tcl and tools/plots.tcl the datasheet's data and plots, tools/datasheet.tcl its
+  table.
+- models/: the Adler model (cicsom.sv, timed real-number SystemVerilog for Icarus), its driver
+  (cicsom_run.sv: locked phase, lock-range sweep, shared-FM record), its self-checking bench
+  (tb_cicsom.sv, model.mk), and the command bench `model` (model_bench.tcl) that makes its
+  parameters from block runs (bench/model_*.sp) and judges it against the whole macro.
+- curves/: the outside-CI configurations of the datasheet's curves (curves.toml, lockrange.toml);
+  doc/data/ their CSVs (each names its generator and commit), doc/plots/ the plots.
 - signoff/: cicsom.limits.toml (locked, copied unchanged), cicsom.toml (benches, the project's own
   rows, the drawn core's extraction), core.toml (the drawn core: DRC, LVS, one row), pending (open
   items). crossings/crossings.toml: the crossings configuration, outside CI.
