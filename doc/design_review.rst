@@ -24,7 +24,8 @@ Figures. A placeholder names a row and then *corners* for its figures at tt / ss
 or *seeds* for its range over the six mismatch seeds at tt; the rows are those of
 ``signoff/cicsom.limits.toml``, ``signoff/cicsom.toml`` and ``signoff/core.toml``. Other placeholders
 name a figure that a bench prints without a row, or a total of the run. All come from the
-CI run of commit 668476a (2026-12-22, a clean clone, 8 cores; README, Results) (``.ci/run``: the tcltests, then ``signoff run`` on every configuration): the
+CI run of commit 668476a (R8's model figures from the CI run of commit 210f6e8, whose other figures
+are the same; R15's curve from ``make curves`` at 52f3891) (2026-12-22, a clean clone, 8 cores; README, Results) (``.ci/run``: the tcltests, then ``signoff run`` on every configuration): the
 core as drawn and extracted (C only, fingers merged), the other blocks schematic. Figures after
 "d5883ea:" come from the CI run of commit d5883ea on the schematic (README, Results, at that commit),
 before this issue's changes: the re-centred tuning, the channel search, the drawn core and the new
@@ -113,23 +114,32 @@ Findings
      - Adler arithmetic: 4 MHz, not 5; one-sided injection is half differential; uncoupled coil
      - major: lock range over-estimated, model phase off about 15°
      - input buffer gm at least 20 mS (note 30); coil halves coupled, k = 0.6 (``cicsom_coil``);
-       the deck's estimate takes I_d = gm V_c / 2. The model (k_core from a core run) is not built
+       the deck's estimate takes I_d = gm V_c / 2. The Adler model (``models/cicsom.sv``) takes
+       k_core from the core with its coil and loads injected by a bench current into TP
+       (``bench/model_core.sp``) and g_inj from the input buffer's AC run
+       (``bench/model_inbuf.sp``); nothing is fitted to the macro's phase
      - bench ``inbuf``: row ``inbuf_gm``; bench ``lock``: phase_half_deg beside adler_phase_deg
-       (printed, no row); row ``model_phase``: no bench yet
+       (printed, no row); bench ``model`` (command, ``models/model_bench.tcl``): rows
+       ``model_phase`` (the macro's locked phase at 0 and +2 MHz against the model's) and
+       ``model_lock_range``; fault ``inbuf_diode_finger_width``; tcltests ``model-*``
      - 25.3 / 25.9 / 27.3 mS; phase -14.6 / -15.0 / -14.0 deg against
-       14.5 / 14.5 / 14.5 deg; ``model_phase`` open (``signoff/pending``). d5883ea:
+       14.5 / 14.5 / 14.5 deg. CI run of 210f6e8: ``model_phase`` 0.32 / 0.24 / 0.09 deg (macro
+       -14.53 / -15.07 / -13.57, model -14.21 / -14.83 / -13.48); ``model_lock_range``
+       8.15 / 7.82 / 8.59 MHz; the fault read 3.42 / 2.24 / 5.63 MHz, caught. d5883ea:
        25.3 / 25.9 / 27.3 mS; 14.4 / 14.0 / 13.9° against 14.7 / 15.6 / 13.7°
    * - R9
      - CI time: 200-400 core-minutes, 100-200 min on 2 cores
      - major: over the 120 min limit; no figure wrong
      - at most 60 us in all at a measured cost; convert steps the carrier in one run; lock stops
        once confirmed, both sides in one run; receive 1.6 us; step 8 ps (note 16); faults on short
-       checks (ifamp, LVS)
+       checks (ifamp, LVS); the model's circuit fault reruns the model bench (4.8 us a corner), the
+       only fault on a long bench, as its row is the model's
      - CI's printed time; ``tools/sim_cost.tcl`` after each ``signoff run``; tcltests ``cost-1`` to
-       ``cost-4``
+       ``cost-5``
      - 85.8 us of transient in 6,386 s of ngspice, 74 s per us, make check 17 min on 8 cores
-       (about 55-70 min of ngspice on 2). d5883ea: 83.8 us, 207 s/us, 42 min on 8 cores. The 60 us
-       aim is missed
+       (about 55-70 min of ngspice on 2). CI run of 210f6e8, with the model: 100.5 us in 7,288 s,
+       72.5 s per us, make check 25 min on 8 cores (about 75-85 min on 2). d5883ea: 83.8 us,
+       207 s/us, 42 min on 8 cores. The 60 us aim is missed (``signoff/pending``: ci_transient)
    * - R10
      - corner rows measured outside the band: 2.408 / 2.276 / 2.573 GHz at VTUNE 0.6 V, BAND 0
      - every corner row judged off its operating band

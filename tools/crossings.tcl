@@ -11,11 +11,12 @@
 
 namespace eval crossings {}
 
-# rows_of CONFIG: {name {figure min max unit}} for every [[spec]] of a configuration file
+# rows_of CONFIG: {name {figure min max unit}} for every [[spec]] of a configuration file (a table
+# starts at a line that is "[[spec]]" alone; the words in a text value do not)
 proc crossings::rows_of {config} {
     set f [open $config]; set text [read $f]; close $f
     set rows [dict create]
-    foreach chunk [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+    foreach chunk [lrange [split [regsub -all -line {^\[\[spec\]\][ \t]*$} $text \x01] \x01] 1 end] {
         set r [dict create min "" max "" unit ""]
         foreach line [split $chunk \n] {
             if {[string match {\[*} $line]} break
@@ -31,7 +32,7 @@ proc crossings::rows_of {config} {
 proc crossings::corners_of {config} {
     set f [open $config]; set text [read $f]; close $f
     set out {}
-    foreach chunk [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+    foreach chunk [lrange [split [regsub -all -line {^\[\[corner\]\][ \t]*$} $text \x01] \x01] 1 end] {
         set c [dict create res "" cap ""]
         foreach line [split $chunk \n] {
             if {[string match {\[*} $line]} break

@@ -169,7 +169,10 @@ proc datasheet::block {run commit} {
     }
     foreach k $keys {
         set cells {}
-        foreach c $corners { lappend cells [expr {[dict exists $pars $k $c] ? [dict get $pars $k $c] : "-"}] }
+        foreach c $corners {
+            # (not expr's ?: which would turn "3.6527e+07" back into a number and print it anew)
+            if {[dict exists $pars $k $c]} { lappend cells [dict get $pars $k $c] } else { lappend cells - }
+        }
         lappend o "| $k | [join $cells { | }] |"
     }
     lappend o ""

@@ -33,25 +33,31 @@ C-only extraction (fingers merged, layout/merge_fingers.tcl), the other blocks a
 
 ## Results
 
-Run: `.ci/run` (the tests, then `make check`: the core drawn and extracted, `signoff run` on
-signoff/cicsom.toml and signoff/core.toml) in a clean clone of commit 668476a with an empty HOME and
-a read-only copy of the shared folder beside it, 2026-12-22, on 8 cores: exit 0, 211 tcltest cases
-passed. cicsom: **SIGNOFF OPEN** (everything that failed is on signoff/pending); its planted fault
-(the IF amplifier's high-pass resistors ten times too long) caught by ifamp_highpass. core:
-**SIGNOFF PASS**: DRC clean in the kit's KLayout deck and Magic's rules, LVS match, C-only
-extraction, area 17,235 um2, row core_amp 0.661 / 0.563 / 0.765 V at tt / ss_cold / ff_hot, the
-planted layout fault (a varactor's gate via stack left out) caught by LVS. Corners of the locked
-limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low
-R and C); six fixed-seed mismatch samples at tt. Every
-whole-macro figure is simulated with the core **extracted** from its layout (C only, fingers merged)
-and the other blocks as **schematics** with estimated wire loads; the block benches (inbuf, ifamp,
-lomon, reenable) are schematic. The values are copied from the run's spec/values.csv, the status
-from its spec/table.md. The first sixteen rows are the specification's (locked); the rest are the
-project's own budgets from the design review (doc/design_review.rst).
+Run: `.ci/run` (the tests, then `make check`: the tcltests and the model's bench, the core drawn and
+extracted, `signoff run` on signoff/cicsom.toml and signoff/core.toml) in a clean clone of commit
+210f6e8 with an empty HOME and a read-only copy of the shared folder beside it, 2026-12-22, on 8
+cores: exit 0; 321 tcltest cases passed (none listed as a miss); the model's bench in Icarus, 95
+checks passed. cicsom: **SIGNOFF OPEN** (everything that failed is on signoff/pending); its three
+planted faults caught: the IF amplifier's high-pass resistors ten times too long, by
+ifamp_highpass; the input buffer's bias diode drawn with 10 um fingers, by the model's
+model_lock_range (3.42 / 2.24 / 5.63 MHz at tt / ss_cold / ff_hot against at least 5); the model's
+injection term of the wrong sign, by the model's own bench. core: **SIGNOFF PASS**: DRC clean in
+the kit's KLayout deck and Magic's rules, LVS match, C-only extraction, area 17,235 um2, row
+core_amp 0.661 / 0.563 / 0.765 V, the planted layout fault (a varactor's gate via stack left out)
+caught by LVS. Corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
+and C), ff_hot (ff, 1.98 V, 85 C, low R and C); six fixed-seed mismatch samples at tt. Every
+whole-macro figure is simulated with the core **extracted** from its layout (C only, fingers
+merged) and the other blocks as **schematics** with estimated wire loads; the block benches (inbuf,
+ifamp, lomon, reenable, noise) are schematic; the **model** rows come from the Adler model
+(models/cicsom.sv) with its parameters from block runs at that corner (the core extracted). The
+values are copied from the run's spec/values.csv, the status from its spec/table.md. The first
+sixteen rows are the specification's (locked); the rest are the project's own budgets from the
+design review (doc/design_review.rst). The datasheet (doc/datasheet.md) has the same table with
+each row's words, the model's parameters and the noise estimate.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| tune_low | <= 2.4 | GHz | 2.236 | 2.137 | 2.341 | met, core extracted |
+| tune_low | <= 2.40 | GHz | 2.236 | 2.137 | 2.341 | met, core extracted |
 | tune_high | >= 2.48 | GHz | 2.66 | 2.537 | 2.787 | met, core extracted |
 | tune_gap | <= 0 | MHz | 0 | 0 | 0 | met, core extracted |
 | lock_time | <= 2000 | ns | 89.02 | 75.27 | 103.2 | met, core extracted |
@@ -64,9 +70,10 @@ project's own budgets from the design review (doc/design_review.rst).
 | receive | >= -25 | dB | 5.451 | 6.986 | 0.721 | met, core extracted |
 | conv_gain_mm | >= -25 | dB | 5.217 to 5.856 (6 samples) |  |  | met, core extracted |
 | ripple_mm | >= 26 | dB | 37.38 to 44.52 (6 samples) |  |  | met, core extracted |
-| model_phase | <= 10 | deg |  |  |  | not measured (the model is not built) |
+| model_phase | <= 10 | deg | 0.3178 | 0.242 | 0.08524 | met, model (block runs, core extracted) |
 | lock_weak (stretch) | <= 2000 | ns | 279 | 205.6 | 153.6 | met, core extracted (stretch) |
-| fm_sidebands (stretch) | <= -30 | dBc |  |  |  | not measured (stretch; the model) |
+| fm_sidebands (stretch) | <= -30 | dBc | -28.19 | -27.96 | -28.44 | missed, model (stretch; open) |
+| noise_figure (stretch) |  | dB | 9.725 | 8.475 | 10.21 | estimate, schematic block bench (stretch, no limit) |
 | inbuf_gm | >= 20 | mS | 25.3 | 25.9 | 27.28 | met, schematic block bench |
 | inbuf_match | <= -10 | dB | -17.34 | -16.53 | -17.31 | met, schematic block bench |
 | ifamp_supply | <= -46 | dB | -46.72 | -43.32 | -47.35 | missed, schematic block bench (open) |
@@ -91,6 +98,7 @@ project's own budgets from the design review (doc/design_review.rst).
 | reenable_window | >= 350 | ns | 624.7 | 646.9 | 613 | met, schematic block bench |
 | ifamp_feedback | <= 5 | % | 0 | 0 | 0 | met, schematic block bench |
 | off_current | <= 20 | uA | 0.001477 | 0.0005 | 0.07247 | met, core extracted |
+| model_lock_range | >= 5 | MHz | 8.149 | 7.817 | 8.586 | met, model (block runs, core extracted) |
 
 The channel rows are the free-running frequency each injecting bench found for itself before its
 carrier (BAND 0 and VTUNE 0.714 V at tt, BAND 0 and 0.931 V at ss_cold, BAND 1 and 0.692 V at ff_hot),
@@ -99,10 +107,18 @@ Beside the lock rows (bench lock, printed without a row): offsets +2.008 / -2.00
 the locked phase difference -14.6 / -15.0 / -14.0 deg at tt / ss_cold / ff_hot against the deck's
 hand Adler estimate of 14.5 deg; power while receiving 12.5 mW at ss_cold and 17.4 mW at ff_hot.
 
-Open: model_phase and fm_sidebands wait for the Adler model. ifamp_supply (ss_cold) and pushing
-miss the project's own budgets; the specified row that they serve, ripple_rej, is met with 18 dB to
-spare at the corners and 11 dB over the seeds. The model, its fault, the datasheet and the band-select logic are not built.
-signoff/pending gives each item with its reason.
+The model (bench model, same run): the whole macro's locked phase offset at 2 MHz is -14.53 /
+-15.07 / -13.57 deg, the model's -14.21 / -14.83 / -13.48 deg (row model_phase, the difference);
+its lock range at -30 dBm 8.15 / 7.82 / 8.59 MHz; its conversion gain 5.14 / 6.62 / 0.45 dB
+against convert's 5.45 / 6.75 / 0.72 (not fitted: g_inj at the RF times the CS node's response
+times the IF amplifier's gain). Lock range against carrier power, the model's sweep beside the
+transistors' points at -40, -30 and -20 dBm: doc/data/lockrange.csv (`make lockrange` at 52f3891):
+at tt the transistors give 2.60, 8.09 and 23.5 MHz against the model's 2.58, 8.15 and 25.8.
+
+Open: ifamp_supply (ss_cold) and pushing miss the project's own budgets; the specified row that
+they serve, ripple_rej, is met with 18 dB to spare at the corners and 11 dB over the seeds. The
+stretch row fm_sidebands misses by about 2 dB (analysis in signoff/pending). The band-select logic
+is not built. signoff/pending gives each item with its reason.
 
 Crossings (outside CI, `make crossings` at be42aea, the same circuit): doc/crossings.md. The core,
 the tuning margins, start-up, input buffer, LO monitor and off current hold at all five crossings;
@@ -110,13 +126,15 @@ the IF amplifier misses ifamp_supply (-44.8 and -45.1 dB) and ifamp_highpass (19
 two each (signoff/pending, crossings_ifamp).
 
 Cost of simulation (design-review findings R9, R22), from the same run (tools/sim_cost.tcl):
-- 85.8 us of whole-macro transient in 36 ngspice runs took 6,386 s of ngspice time: 74 s per
-  simulated microsecond on one thread, at the pinned 8 ps step (4 ps in tuning), against 207 s at
-  4 ps before (doc/notes 16); the drawn core's own bench added 309 s. (The CI run of e45594e, the
-  same benches before note 19's change, read 7,907 s: the machine's load moves these times.)
-- `make check` took 1,030 s (17 min) on 8 cores. On a machine with 2 cores the same ngspice time
-  is about 55-70 min, within CI's 120; the plan's aim of 60 us of transient is not met (86 us: the
-  channel search of every injecting run and the 1 us lock span ahead of each judged window).
+- 100.5 us of whole-macro transient in 42 ngspice runs took 7,288 s of ngspice time: 72.5 s per
+  simulated microsecond on one thread, at the pinned 8 ps step (4 ps in tuning); of it, the model
+  bench's core and macro runs 14.7 us and 1,238 s. The drawn core's own bench added 291 s; the
+  faults' runs (the model bench again at three corners for the input buffer's fault) took 434 s
+  on 8 cores and are not in that sum.
+- `make check` took 1,488 s (25 min) on 8 cores. On a machine with 2 cores the same ngspice time,
+  the faults' included, is about 70-80 min, within CI's 120; the plan's aim of 60 us of transient
+  is not met (100.5 us: the channel search of every injecting run, the 1 us lock span ahead of
+  each judged window, and the model's block and macro runs; signoff/pending, ci_transient).
 
 ## Use
 
