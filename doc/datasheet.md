@@ -46,8 +46,8 @@ end and in signoff/pending.
 2. Find the channel: with the carrier off, set BAND and VTUNE for a free-running frequency at the
    channel (each bench of the sign-off does this by a short search; the tuning curves below give
    the starting point at each corner). Both bands overlap inside 2.40-2.48 GHz at every corner.
-3. Send the carrier within the lock range of the channel (about 8 MHz at -30 dBm; lock-range curve
-   below) and the RF 40 MHz above it; the IF appears at IFOUT within the lock-time row.
+3. Send the carrier within the lock range of the channel (7.8-8.6 MHz at -30 dBm over the corners:
+   the model's model_lock_range in the table, CI run of 210f6e8; lock-range curve below) and the RF 40 MHz above it; the IF appears at IFOUT within the lock-time row.
 
 ## Sign-off figures
 
@@ -207,7 +207,8 @@ The shared-FM record (fm_sidebands, stretch): carrier and RF both swept 300 kHz 
 inside the lock edge, 30 us. The IF's frequency stays put, but the locked phase follows the
 carrier's offset, theta = -asin(df / f_L), and that phase rides on the IF: near the edge its slope is
 1/(f_L cos theta), about 0.26 rad/MHz at f_L = 8 MHz, so +-300 kHz gives +-0.077 rad of phase
-modulation and sidebands near -28 dBc. Meeting -30 dBc 1 MHz inside the edge needs a lock range of
+modulation and sidebands near -28 dBc by hand; the model's record reads -28.2 / -28.0 / -28.4 dBc
+(fm_sidebands in the table, CI run of 210f6e8). Meeting -30 dBc 1 MHz inside the edge needs a lock range of
 about 12 MHz at -30 dBm (1.45 times the input buffer's transconductance), which is not built.
 
 ## Curves
@@ -252,6 +253,7 @@ condition):
 ## Not met
 
 signoff/pending lists every open item with its reason and figure. In short: the project's own
-budgets for supply pushing (about 40-50 MHz/V against 20) and the IF amplifier's own supply
-rejection at ss_cold miss, while the specified ripple row they serve is met; the stretch row
-fm_sidebands misses (about -28 dBc against -30); the band-select logic is not built.
+budgets for supply pushing (40.8-51.3 MHz/V against 20, extracted) and the IF amplifier's own
+supply rejection at ss_cold (-43.3 dB against -46, schematic) miss, while the specified ripple row
+they serve is met; the stretch row fm_sidebands misses (-28.0 to -28.4 dBc against -30, model);
+all three from the table's run (CI of 210f6e8). The band-select logic is not built.
