@@ -4,12 +4,19 @@
 SIGNOFF ?= signoff
 CONFIG  ?= signoff/cicsom.toml
 
-.PHONY: sim test check signoff crossings lockrange clean layout layout-png
+.PHONY: sim test check signoff crossings lockrange clean layout layout-png logic-cosim
+
+# The band-select logic (rtl/): its sources, its self-checking bench around the model and its reset
+# test (make logic-test).
+include rtl/rtl.mk
+
+# The kit's stock OpenROAD flow on the logic (make flow), and its timing at the slow and fast corners.
+include flow/flow.mk
 
 # The main function at typical: from the enable edge, lock to a -30 dBm carrier 2 MHz from
 # free-running and convert a -40 dBm RF 40 MHz away; prints cg_db and power_mw (the core extracted,
 # the other blocks schematic).
-sim: layout
+sim: layout logic-cosim
 	$(SIGNOFF) sim $(CONFIG) receive --corner tt
 
 # The Tcl measures' own cases (tcltest; ends with 'N passed, M failed'), then the model's
@@ -19,12 +26,12 @@ test:
 	$(MAKE) --no-print-directory model-test
 
 # The tests, then the whole sign-off on every configuration, then the open items and the cost.
-check: test layout signoff
+check: test layout logic-cosim flow signoff
 
 # Every configuration in signoff/ (not the locked limits it includes, nor scratch dev_*.toml).
 CONFIGS = $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout logic-cosim flow
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; \
 	  tclsh tools/sim_cost.tcl build/signoff/$$(basename $$c .toml); done
 
@@ -70,6 +77,15 @@ lockrange: layout
 	tclsh tools/lockrange.tcl build/signoff/lockrange doc/data/lockrange.csv \
 	  "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- spice layout bench meas models curves tools/lockrange.tcl)" || echo ' with uncommitted changes')"
 
+# The band-select logic as every whole-macro ngspice run simulates it: rtl/ (RTL_SRCS, rtl/rtl.mk)
+# inside its d_cosim boundary (cosim/cicsom_bandsel_cosim.sv), compiled for Icarus into the image
+# that spice/cicsom.spice names.
+logic-cosim: build/logic/cicsom_bandsel.vvp
+
+build/logic/cicsom_bandsel.vvp: cosim/cicsom_bandsel_cosim.sv $(RTL_SRCS)
+	@mkdir -p build/logic
+	$(IVERILOG) -g2012 -Wall -o $@ -s cicsom_bandsel_cosim $^
+
 clean:
 	rm -rf build
 	find tests/cases/gen -mindepth 1 ! -name .gitignore -exec rm -rf {} +
@@ -77,6 +93,7 @@ clean:
 # The timed Adler model in Icarus: model-build, model-test (its self-checking bench and the inputs
 # it must refuse).
 include models/model.mk
+
 
 # Outside CI: the datasheet's transistor curves (make curves) and its plots from the committed CSVs
 # (make plots, gnuplot).

@@ -1,5 +1,6 @@
 * Bench frame: the whole cicsom macro with the specification's sources and loads.
 * Each bench defines, before including this file: vtune, band (0/1), ten (EN's rising edge),
+* auto (0/1: AUTO's level; 0, BAND drives the band bit, unless the bench searches),
 * vrip and trip (supply ripple amplitude and start; vrip = 0 for none), tcar (the phase origin of
 * carrier and RF, the value of VTC until a deck alters it) and fif (RF offset above the carrier).
 * The carrier's frequency and available peak voltage and the RF's are the values of the DC control
@@ -25,6 +26,12 @@ REN enx en 100
 * re-time it with alter and switch the band with a real 0.5 ns edge.
 VBD bdx 0 pulse({band*vdd} {band*vdd} 0 0.5n 0.5n 1 2)
 RBD bdx band 100
+* AUTO through 100 ohm (a pulse source held at its level, like BAND's, so a deck can re-time it).
+VAU aux 0 pulse({auto*vdd} {auto*vdd} 0 0.5n 0.5n 1 2)
+RAU aux auto 100
+* CLK: the chip's 16 MHz reference, 0.5 ns edges, through 100 ohm, running from t = 0.
+VCK ckx 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+RCK ckx clk 100
 * RF port: a 50 ohm source whose EMF is twice the available peak voltage (V_av = sqrt(2*50*P)).
 VFC fc 0 0
 VAC vac 0 0
@@ -32,8 +39,10 @@ VAR var 0 0
 VTC tco 0 {tcar}
 BSRC rfx 0 V = 2*v(vac)*sin(2*pi*v(fc)*(time-v(tco))) + 2*v(var)*sin(2*pi*(v(fc)+{fif})*(time-v(tco)))
 RSRC rfx rfin 50
-XDUT vdd 0 rfin ibias vtune en band ifout lomon cicsom
+XDUT vdd 0 rfin ibias vtune en band auto clk ifout lomon lock cicsom
 * Loads of the specification: the IF's next stage and the LO monitor's.
 CIF ifout 0 2p
 RIF ifout 0 10k
 CLO lomon 0 0.5p
+* LOCK's load.
+CLCK lock 0 0.1p

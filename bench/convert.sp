@@ -10,7 +10,7 @@ cicsom convert: conversion gain with the carrier at -30, -25 and -20 dBm, RF at 
 * window (findings R5, R17); a level step moves the locked phase by a few degrees and settles in a
 * few tens of ns, and the judge, told the step times, fits one phase slope across the steps.
 * Step pinned throughout.
-.param vtune=0.8 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(ifout) v(enx)
 .tran 8p 5u 0 8p

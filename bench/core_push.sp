@@ -9,7 +9,7 @@ cicsom core_push: tuning slope and supply pushing at the steepest tune inside th
 * VDD - 50 mV and to VDD + 50 mV, 150 ns each, measured alike. Prints the steepest in-band tuning
 * slope, where it lies, and the pushing there in MHz/V (budget: at most 20 MHz/V).
 * Step pinned at 8 ps (doc/notes 16; the integrator's shift is common to every segment).
-.param vtune=0.8 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(enx)
 .tran 8p 3u 0 8p

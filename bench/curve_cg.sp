@@ -12,7 +12,7 @@ cicsom curve_cg: conversion gain against carrier power, -40 to -5 dBm in 5 dB st
 * Writes curve_cg.txt (vd, ifout), curve_cg.par and curve_cg.lvl (one line a level: index,
 * carrier dBm, the level's start, its window's start).
 * Step pinned at 8 ps throughout, as in the other whole-macro benches.
-.param vtune=0.8 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(ifout) v(enx)
 .tran 8p 6.5u 0 8p

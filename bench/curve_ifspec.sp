@@ -8,7 +8,7 @@ cicsom curve_ifspec: the IF output's spectrum, locked at the channel, 0 to 200 M
 * once locked_over finds the core locked over that whole window.
 * Writes curve_ifspec.txt (vd, ifout) and curve_ifspec.par.
 * Step pinned at 8 ps throughout, as in the other whole-macro benches.
-.param vtune=0.8 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(ifout) v(enx)
 .tran 8p 4.5u 0 8p

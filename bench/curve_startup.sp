@@ -7,7 +7,7 @@ cicsom curve_startup: the start-up envelope of V(TP)-V(TN) from the enable edge,
 * 1.2 us. meas/post_curve_startup.tcl writes the envelope (the largest V(TP)-V(TN) in each 2 ns)
 * and the start time by the definitions' rule (cicsom::meas::start).
 * Step pinned at 8 ps, as in the other whole-macro benches.
-.param vtune=0.6 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.6 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn)
 .tran 8p 1.2u 0 8p

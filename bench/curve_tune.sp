@@ -8,7 +8,7 @@ cicsom curve_tune: free-running frequency against VTUNE, 0 to 1.8 V in 0.15 V st
 * written here and takes the trapezoidal integrator's shift out of it with the step in
 * curve_tune.par (3.1 MHz at 8 ps and 2.44 GHz, doc/notes 16), as meas/post_tuning.tcl does.
 * Step pinned at 8 ps, as in the other whole-macro benches.
-.param vtune=0 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn)
 .tran 8p 2.06u 0 8p

@@ -11,7 +11,7 @@
 * The step is pinned from start to end (finding R7): the same step before and after each carrier, so
 * the integrator's frequency shift is common to the free runs and the locked runs and cancels in
 * the offsets.
-.param vtune=0.8 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(enx)
 .tran 8p 8u 0 8p

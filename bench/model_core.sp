@@ -17,7 +17,7 @@ cicsom model: the core with its coil and loads, injected by a bench current into
 * Prints lines for models/model_bench.tcl: "iq ..." (model_settle.inc), "push DV DF" (DF: the
 * frequency less f_free), "table BAND VT F".
 * Step pinned at 8 ps, as in every whole-macro bench (doc/notes 16).
-.param vtune=0.8 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 * The bench current into TP: carrier and RF, both with the frame's phase origin VTC.
 VIC vic 0 0

@@ -6,7 +6,7 @@ cicsom model: the whole macro's locked phase with the carrier at f_free and at f
 * new phase origin, settled and measured. No RF. The locked phase offset at 2 MHz is the second
 * phase minus the first (models/model_bench.tcl takes the angles).
 * Step pinned at 8 ps, as in every whole-macro bench (doc/notes 16).
-.param vtune=0.8 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(xdut.cs) v(enx)
 .tran 8p 6u 0 8p

@@ -7,7 +7,7 @@ cicsom offcurrent: the whole macro's supply current with EN low and VTUNE at 1.8
 * off_ua counts only what VDD delivers. The bench's 50 uA into IBIAS comes from its own current
 * source, not from VDD, and is not counted; ibias_off_v is the pin's level while it is sunk (the
 * bench source's power is 50 uA times it).
-.param vtune=1.8 band=0 ten=1 vrip=0 trip=0 tcar=1 fif=40meg
+.param vtune=1.8 band=0 auto=0 ten=1 vrip=0 trip=0 tcar=1 fif=40meg
 .include bench/cicsom_frame.inc
 .save i(vsup) v(vdd) v(ibias) v(en) v(xdut.vbn) v(xdut.vtg) v(xdut.vti)
 .tran 2n 2u 0 2n

@@ -7,7 +7,7 @@ cicsom ripple: 10 mV of 5 MHz supply ripple to the IF output, locked, at the cha
 * [tcar + 250 ns, tcar + 1.25 us] (five ripple periods) and prints the rejection only if the core
 * stayed locked over that window. The pushing row (bench core_push) is taken at the steepest tune.
 * Step pinned throughout (the integrator's shift is common to every segment).
-.param vtune=0.8 band=0 ten=20n vrip=10m trip=0 tcar=0 fif=40meg
+.param vtune=0.8 band=0 auto=0 ten=20n vrip=10m trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(ifout) v(enx)
 .tran 8p 5u 0 8p

@@ -10,7 +10,7 @@ cicsom startup: enable edge to steady oscillation, no initial condition
 * 1.2 us. (The deck's rule only saves time; the post judges steadiness by its own definition.)
 * Step pinned at 8 ps (about 50 points a cycle, doc/notes 16; the integrator's shift is common to
 * every segment).
-.param vtune=0.6 band=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
+.param vtune=0.6 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn)
 .tran 8p 1.2u 0 8p

@@ -253,6 +253,80 @@ Findings
      - CI's printed time; ``tools/sim_cost.tcl``
      - 17 min on 8 cores; 74 s per us; 85.8 us, over the 60 us aim
 
+Third review: the band-select plan (R23-R28)
+--------------------------------------------
+
+The third review's findings on the plan of the band-select search, built in this tree (issue of the
+band-select search). R29-R45 (the model held to the transistors, the drawn core's margins, the
+held-out runs, the files) are the next work and are not in this table yet. Figures marked *CI* come
+from the CI run named in the README's Results (``@CI@``); the logic bench's and the flow's from the
+same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 14 22 20 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - what it showed
+   * - R23
+     - a missing IF (OOK zeros, a fade, a carrier drop) moves the band after lock
+     - major: LOCK and the band lost in normal data
+     - ``rtl/cicsom_bandsel.sv``: once the search has ended the band is held until EN falls or AUTO
+       is cycled; LOCK follows the windows (two bad clear it, two good set it)
+     - logic bench (``models/tb_bandsel.sv``, case ``locked_gaps``: IF off 2 and 20 us, RF under the
+       detector's threshold, carrier off and back), on the RTL and on the routed gate netlist; row
+       ``logic_bench``; the search bench's ``band_ok`` (the band bit over the locked span)
+     - @R23@
+   * - R24
+     - the wrong band's two beats (S and S + 40 MHz) beat at exactly 40 MHz and read as locked
+     - critical: false LOCK on the wrong band
+     - ``cicsom_ifdet``: second-order low-pass near 80 MHz ahead of the limiter, and a discriminator
+       after it (doc/notes 80-84); the model passes each beat through the tank's and the IF chain's
+       response and the detector's low-pass and comparator (``models/cicsom.sv``)
+     - bench ``ifdet`` (two tones S = 150 and 250 MHz, 10 dB apart, 1-60 mV, at every corner): row
+       ``ifdet_twotone``; the search bench at every corner, started on the wrong band
+     - @R24@
+   * - R25
+     - a VTUNE from a typical table misses the channel at the die's corner: the search alternates
+       for ever
+     - major: the search never ends
+     - the contract (datasheet): VTUNE puts one band's free-running frequency within the carrier's
+       lock range at the die's own corner; the chip steps its DAC watching LOCK. No give-up in the
+       logic (a wake-up receiver waits)
+     - logic bench, case ``vtune_misset_3fl`` (3 f_L off on both bands: LOCK stays 0, the band
+       alternates)
+     - passes on the RTL and the gate netlist (*CI*: ``failures`` 0)
+   * - R26
+     - synchronisers, clears and hand-offs put the search over 5 us
+     - major: the budget missed
+     - a free-running Gray counter in the edge domain (binary nibbles with a registered carry, the
+       Gray copy one edge behind: doc/notes 91), sampled through two flops and differenced; 8-CLK
+       windows; 4-CLK settle
+     - logic bench (LOCK at CLK edge 40 on the right band, 54 from the wrong one, against 58); bench
+       ``search`` at every corner: row ``search_time``
+     - @R26@
+   * - R27
+     - "stopped CLK: LOCK low" cannot be built
+     - minor: an untestable promise
+     - band and LOCK hold while CLK is stopped; LOCK valid after the window that spans the stop and
+       two whole windows (at most 24 CLK; the datasheet says so)
+     - logic bench, case ``clk_stopped`` (stopped 3 us locked, the IF gone while stopped, stopped
+       mid-search)
+     - holds; LOCK falls 16 CLK after CLK resumes when the IF went during the stop
+   * - R28
+     - the model's f_free misses the channel by 0.9-3 f_L (four-point table), hidden by driving the
+       model from its own f_free
+     - major: the model cannot predict lock at an absolute frequency
+     - the model takes the carrier's absolute frequency (as built); the dense table (25 mV steps
+       from tuning runs) and the row holding the model's f_free against the transistors' within
+       f_L / 10 are not built yet
+     - none yet: ``signoff/pending`` (``model_ffree``)
+     - open
+
 The old table's one further case (the second section of ``doc/review.md``): the crossings left out
 fast and hot at the low supply. ``crossings/crossings.toml`` now holds ``ff_hot_lv`` (ff, 85 C,
 1.62 V) among five crossings; ``make crossings`` ran at commit 5447274 (``doc/crossings.md``): the

@@ -66,8 +66,10 @@ proc cicsom::meas::read_par {path names {optional {}}} {
 }
 
 # read_wave PATH COLUMNS -> dict: key "time" and each named column, lists of doubles.
-# Checks every row: the header's number of fields, numbers only, time strictly increasing; blank
-# lines only at the end. A 1.5 M-row, 3-column file reads in 8-9 s: the file is read whole,
+# Checks every row: the header's number of fields, numbers only, time never decreasing; blank
+# lines only at the end. Rows that repeat the time before them (ngspice writes XSPICE's event
+# iterations at one instant as repeated time points, doc/notes 79) are dropped but the last of the
+# run, so the time returned strictly increases. A 1.5 M-row, 3-column file reads in 8-9 s: the file is read whole,
 # each row is taken by one scan in a loop compiled for the file's number of columns, and the
 # characters and the total count of fields are checked over the whole text at once.
 proc cicsom::meas::read_wave {path columns} {
@@ -146,15 +148,44 @@ proc cicsom::meas::read_wave {path columns} {
     set T [lindex $cols 1]
     set tp -Inf
     set ln 1
+    set dup {}
+    set i -1
     foreach t $T {
         incr ln
-        if {!($t > $tp)} {
+        incr i
+        if {$t == $tp} {
+            # a repeated time point (XSPICE's event iterations at one instant): the later row wins
+            lappend dup [expr {$i - 1}]
+        } elseif {!($t > $tp)} {
             error "$path line $ln: time $t does not increase (previous $tp)"
         }
         set tp $t
     }
-    set out [dict create time $T]
-    foreach c $columns v [lrange $cols 2 end] {
+    set vals [lrange $cols 1 end]
+    if {[llength $dup]} {
+        set vals [lmap v $vals {
+            set keep {}
+            set j 0
+            set k [lindex $dup 0]
+            set d 0
+            foreach x $v {
+                if {$j == $k} {
+                    incr d
+                    set k [lindex $dup $d]
+                    if {$k eq ""} { set k -1 }
+                } else {
+                    lappend keep $x
+                }
+                incr j
+            }
+            set keep
+        }]
+        if {[llength [lindex $vals 0]] < 2} {
+            error "$path: [llength [lindex $vals 0]] distinct time point(s), too few samples"
+        }
+    }
+    set out [dict create time [lindex $vals 0]]
+    foreach c $columns v [lrange $vals 1 end] {
         dict set out $c $v
     }
     return $out

@@ -5,9 +5,26 @@
 //
 //   dtheta/dt = 2*pi*(f_free(band, vtune, vdd) - f_c(t)) - 2*pi*f_L*sin(theta)
 //   f_L       = k_core * g_inj * V_c                       lock range (Hz) at carrier amplitude V_c
-//   IF(t)     = CG(theta) * V_rf * cos(phi_rf(t) - phi_c(t) - theta)
+//   IF(t)     = CG(theta) * [ V_rf * cos(phi_rf(t) - phi_c(t) - theta) * R(f_rf - f_LO)
+//                           + V_c  * cos(theta)                        * R(f_c - f_LO) ]
 //   CG(theta) = cg0 + cg1*sin(theta)                       V/V, IF peak at the load over V_rf
 //   f_free    = table_band(vtune) + push*(vdd - vdd0), through a first-order lag tau_tune
+//
+// Each term is the beat of one injected tone with the LO (f_LO = f_c + dtheta/dt/2pi). R(df) is its
+// response against the locked RF's, as magnitude factors at the beat's instantaneous frequency
+// (design-review finding R24):
+//   R(df)     = T(df) H(|df|) / (T(f_if) H(f_if))
+//   T(df)     = 1/sqrt(1 + (2 Q_L df/f_free)^2)            the tank's Lorentzian at the tone
+//   H(f)      = (f/f_hp)^2/(1 + (f/f_hp)^2) / sqrt(1 + (f/f_lp)^2)
+//               the IF chain: two real poles of high-pass at f_hp, one of low-pass at f_lp
+// CG is measured at f_if, so R(f_if) = 1 leaves the locked IF as it was. Locked, the carrier's term
+// is at DC and H(0) = 0 removes it; unlocked, it is the beat at |f_c - f_LO| (150-250 MHz on the
+// wrong band), with the RF's at |f_rf - f_LO|. Phase shifts of the chain are not modelled.
+//
+// Lock detector (cicsom_ifdet): the IF through two real poles at f_det (80 MHz: -1.9 dB at 40 MHz,
+// -13 dB at 150 MHz), then a comparator: det rises when that exceeds det_thr_v and falls when it
+// drops under det_thr_v - det_hyst_v (volts at the low-pass's output, which has the IF's scale;
+// the smallest 40 MHz IF counted is det_thr_v / 0.8 peak). EN low: det 0, the low-pass at rest.
 //
 // A carrier above f_free locks at theta = -asin((f_c - f_free)/f_L) < 0. V_c and V_rf are the
 // sources' available peak voltages into 50 ohm, sqrt(2*50*P). phi_c and phi_rf are integrated here
@@ -17,6 +34,14 @@
 // (t_{k-1}, t_k]; theta is advanced by RK4, f_free by the lag's exact response (which RK4's stages
 // see at their own times), the phases by f*h. A driver that changes inputs exactly on a tick races
 // the sample by one step; the drivers here act half a step off the grid.
+// The IF and the detector run on the same 250 ps tick, with no finer step and no envelope: the
+// fastest beat the wrong band gives (S + 40 MHz, S up to 250 MHz) has 14 ticks a cycle, the 40 MHz
+// IF 100; each detector pole (2 pi f_det h = 0.126 rad a tick) is advanced exactly for an input
+// held at the mean of the tick's two IF samples, which keeps its gain at 290 MHz within 1 % and
+// its delay within a few ps of the continuous filter's; the comparator's edges land on ticks
+// (250 ps), which moves no edge across a 0.5 us window that does not start on a tick. A finer
+// step would cost the whole model's time for the detector alone; an envelope would lose the
+// edges that the logic counts.
 //
 // Lock judge: locked = en, |f_free - f_c| < f_L, and over the last LOCK_WIN_S (100 ns) theta moved
 // less than LOCK_DTH_RAD (1 deg, a mean frequency error under 28 kHz) with no slip. At 0.5 f_L and
@@ -25,7 +50,7 @@
 // 100 ns, which stays locked.
 //
 // Parameters come at time 0 from the file named by +cicsom_params=PATH (format in load_params).
-// Ports are real (Icarus 13 takes real ports under -g2012).
+// Ports are real (Icarus 13 takes real ports under -g2012), but for en, band, locked and det.
 
 `timescale 1ps/1fs
 
@@ -47,7 +72,8 @@ module cicsom_model #(
   output real    ffree_hz,  // free-running frequency after the tuning lag
   output real    flock_hz,  // f_L
   output logic   locked,
-  output integer slips      // signed 2*pi slips of theta since enable
+  output integer slips,     // signed 2*pi slips of theta since enable
+  output logic   det        // the lock detector's comparator: its rising edges are counted
 );
 
   localparam real    PI   = 3.14159265358979323846;
@@ -61,6 +87,7 @@ module cicsom_model #(
   string  corner;
   real    vdd0_v, push_hz_per_v, g_inj_s, g_inj_rf_s, k_core_hz_per_a;
   real    cg0_vv, cg1_vv, tau_tune_s, f_if_hz;
+  real    tank_ql, if_hp_hz, if_lp_hz, det_lp_hz, det_thr_v, det_hyst_v;   // optional keys
   real    vt_v [0:MAXP-1];
   real    fb0_hz [0:MAXP-1];
   real    fb1_hz [0:MAXP-1];
@@ -84,7 +111,7 @@ module cicsom_model #(
   integer nwin = NWIN;            // the lock window in ticks
 
   initial begin
-    theta = 0.0; ifout = 0.0; ffree_hz = 0.0; flock_hz = 0.0; locked = 1'b0; slips = 0;
+    theta = 0.0; ifout = 0.0; ffree_hz = 0.0; flock_hz = 0.0; locked = 1'b0; slips = 0; det = 1'b0;
   end
 
   // ================= parameter file =================
@@ -154,17 +181,27 @@ module cicsom_model #(
   endfunction
 
   // File format: one key and its value(s) a line, blank-separated; '#' starts a comment; every key
-  // below once and only once; unknown keys are errors.
+  // below at most once, the first 13 exactly once; unknown keys are errors. The last six are
+  // optional, with these defaults (typical until block benches state them):
+  //   tank_ql     8       the tank's loaded Q (coil Q 10 with the core's loading)
+  //   if_hp_hz    20e6    the IF amplifier's high-pass, two real poles
+  //   if_lp_hz    300e6   the IF amplifier's low-pass, one real pole
+  //   det_lp_hz   80e6    the detector's low-pass, two real poles
+  //   det_thr_v   1e-3    the detector's threshold at its low-pass's output
+  //   det_hyst_v  0.5e-3  and its hysteresis (the comparator falls at det_thr_v - det_hyst_v)
+  localparam integer NREQ = 13, NKEY = 19;
   task automatic load_params();
     integer fd, lineno, i, n_b0, n_b1, k;
     string  line, key;
-    string  keys [0:12];
-    bit     seen [0:12];
+    string  keys [0:NKEY-1];
+    bit     seen [0:NKEY-1];
     real    v;
     keys = '{"corner", "vdd0_v", "ffree_vt_v", "ffree_b0_hz", "ffree_b1_hz", "push_hz_per_v",
              "g_inj_s", "g_inj_rf_s", "k_core_hz_per_a", "cg0_vv", "cg1_vv", "tau_tune_s",
-             "f_if_hz"};
-    for (i = 0; i < 13; i++) seen[i] = 0;
+             "f_if_hz", "tank_ql", "if_hp_hz", "if_lp_hz", "det_lp_hz", "det_thr_v", "det_hyst_v"};
+    tank_ql = 8.0; if_hp_hz = 20.0e6; if_lp_hz = 300.0e6;
+    det_lp_hz = 80.0e6; det_thr_v = 1.0e-3; det_hyst_v = 0.5e-3;
+    for (i = 0; i < NKEY; i++) seen[i] = 0;
     if (!$value$plusargs("cicsom_params=%s", params_file) || params_file.len() == 0)
       $fatal(1, "cicsom_model: no parameter file: give +cicsom_params=PATH");
     fd = $fopen(params_file, "r");
@@ -176,7 +213,7 @@ module cicsom_model #(
       if (ntok == 0) continue;
       key = tok[0];
       k = -1;
-      for (i = 0; i < 13; i++) if (keys[i] == key) k = i;
+      for (i = 0; i < NKEY; i++) if (keys[i] == key) k = i;
       if (k < 0) $fatal(1, "cicsom_model: %s: line %0d: unknown key \"%s\"", params_file, lineno, key);
       if (seen[k]) $fatal(1, "cicsom_model: %s: line %0d: key %s given twice", params_file, lineno, key);
       seen[k] = 1;
@@ -215,12 +252,18 @@ module cicsom_model #(
             10: cg1_vv = v;
             11: tau_tune_s = v;
             12: f_if_hz = v;
+            13: tank_ql = v;
+            14: if_hp_hz = v;
+            15: if_lp_hz = v;
+            16: det_lp_hz = v;
+            17: det_thr_v = v;
+            18: det_hyst_v = v;
           endcase
         end
       end
     end
     $fclose(fd);
-    for (i = 0; i < 13; i++)
+    for (i = 0; i < NREQ; i++)
       if (!seen[i]) $fatal(1, "cicsom_model: %s: missing key %s", params_file, keys[i]);
     if (n_b0 != npts || n_b1 != npts)
       $fatal(1, "cicsom_model: %s: table lengths differ: ffree_vt_v %0d, ffree_b0_hz %0d, ffree_b1_hz %0d",
@@ -240,6 +283,12 @@ module cicsom_model #(
     if (!(k_core_hz_per_a > 0.0))
       $fatal(1, "cicsom_model: %s: k_core_hz_per_a must be positive", params_file);
     if (tau_tune_s < 0.0)  $fatal(1, "cicsom_model: %s: tau_tune_s must not be negative", params_file);
+    if (!(f_if_hz > 0.0) || !(tank_ql > 0.0) || !(if_hp_hz > 0.0) || !(if_lp_hz > 0.0)
+        || !(det_lp_hz > 0.0))
+      $fatal(1, "cicsom_model: %s: f_if_hz, tank_ql, if_hp_hz, if_lp_hz and det_lp_hz must be positive",
+             params_file);
+    if (!(det_thr_v > 0.0) || det_hyst_v < 0.0 || !(det_hyst_v < det_thr_v))
+      $fatal(1, "cicsom_model: %s: need det_thr_v > 0 and 0 <= det_hyst_v < det_thr_v", params_file);
   endtask
 
   // ================= the equations =================
@@ -263,6 +312,20 @@ module cicsom_model #(
   // f_L = k_core * g_inj * V_c
   function automatic real flock_of(input real vc);
     return k_core_hz_per_a * g_inj_s * vc;
+  endfunction
+
+  // T(df) H(|df|): the tank's Lorentzian at a tone df from f_free, the IF chain at the beat |df|
+  function automatic real resp_abs(input real df, input real f0);
+    real x, f, hp2;
+    x = 2.0 * tank_ql * df / f0;
+    f = fabs(df) / if_hp_hz;
+    hp2 = f * f;
+    return hp2 / (1.0 + hp2) / $sqrt((1.0 + x * x) * (1.0 + (df / if_lp_hz) * (df / if_lp_hz)));
+  endfunction
+
+  // R(df) = T(df) H(|df|) / (T(f_if) H(f_if)): a beat's response against the locked RF's
+  function automatic real resp(input real df, input real f0);
+    return resp_abs(df, f0) / resp_abs(f_if_hz, f0);
   endfunction
 
   // Restarts theta (bench and driver trials: the core's phase at power-up), as after an enable.
@@ -293,6 +356,12 @@ module cicsom_model #(
   real eh = 0.0, e1 = 0.0;       // the lag's decay over half a step and a step
   real f0, d0, dh, d1, k1, k2, k3, k4, dold, fin;
   integer n;
+  // the IF's two beats and the detector
+  real th_prev = 0.0;            // theta before this tick
+  real f_lo_c;                   // f_LO - f_c over the tick (Hz)
+  real if_prev = 0.0;            // the IF at the previous tick
+  real y1 = 0.0, y2 = 0.0, y1_prev; // the detector's low-pass, its two poles
+  real a_det = 0.0;              // 1 - exp(-2 pi f_det h)
 
   localparam real WIN_PS = LOCK_WIN_S * 1.0e12;
 
@@ -305,6 +374,7 @@ module cicsom_model #(
       $fatal(1, "cicsom_model: set_step(%0d): the tick must be a whole multiple of %0d ps", ps, STEP_PS);
     step_ps = ps;
     h = ps * 1.0e-12;
+    a_det = 1.0 - $exp(-TWOPI * det_lp_hz * h);
     nwin = $rtoi(LOCK_WIN_S / h + 0.5);
     eh = (tau_tune_s > 0.0) ? $exp(-0.5 * h / tau_tune_s) : 0.0;
     e1 = eh * eh;
@@ -314,6 +384,7 @@ module cicsom_model #(
   initial begin
     load_params();
     if (tau_tune_s > 0.0) begin eh = $exp(-0.5 * h / tau_tune_s); e1 = eh * eh; end
+    a_det = 1.0 - $exp(-TWOPI * det_lp_hz * h);
     params_ok = 1;
     forever begin
       #(step_ps);
@@ -335,6 +406,7 @@ module cicsom_model #(
       end
       f0 = ff;
       ff = ft + (f0 - ft) * e1;                           // first-order lag, exact over the step
+      th_prev = th;
       if (en) begin
         if (!en_q) restart(th);                           // enable: slips and lock judge anew
         // RK4 on dtheta/dt = 2pi*(f_free - f_c) - 2pi*f_L*sin(theta), f_free at each stage from
@@ -364,10 +436,25 @@ module cicsom_model #(
       // the sources' phases, wrapped to [0, 2pi)
       phc = phc + TWOPI * car_hz * h;  phc = phc - TWOPI * $floor(phc / TWOPI);
       phr = phr + TWOPI * rf_hz * h;   phr = phr - TWOPI * $floor(phr / TWOPI);
-      // IF = CG(theta) * V_rf * cos(phi_rf - phi_c - theta), CG(theta) = cg0 + cg1*sin(theta)
-      ifout = en ? (cg0_vv + cg1_vv * $sin(th)) * rf_vav * $cos(phr - phc - th) : 0.0;
+      // IF = CG(theta) * [V_rf cos(phi_rf - phi_c - theta) R(f_rf - f_LO) + V_c cos(theta) R(f_c - f_LO)],
+      // CG(theta) = cg0 + cg1*sin(theta), f_LO - f_c = dtheta/dt / 2pi over the tick
+      if (en) begin
+        f_lo_c = (th - th_prev) / (TWOPI * h);
+        ifout = (cg0_vv + cg1_vv * $sin(th))
+                * (rf_vav * $cos(phr - phc - th) * resp(rf_hz - car_hz - f_lo_c, ff)
+                   + car_vav * $cos(th) * resp(-f_lo_c, ff));
+        // the detector: two poles at f_det, each exact for its input held at the tick's mean
+        y1_prev = y1;
+        y1 = y1 + a_det * (0.5 * (if_prev + ifout) - y1);
+        y2 = y2 + a_det * (0.5 * (y1_prev + y1) - y2);
+        if (!det && y2 > det_thr_v) det = 1'b1;
+        else if (det && y2 < det_thr_v - det_hyst_v) det = 1'b0;
+      end else begin
+        ifout = 0.0; y1 = 0.0; y2 = 0.0; det = 1'b0;
+      end
+      if_prev = ifout;
       if (!en) locked = 1'b0;
-      fin = th + ff + phc + phr + ifout + car_hz + rf_hz; // NaN or Inf anywhere makes this so
+      fin = th + ff + phc + phr + ifout + y2 + car_hz + rf_hz; // NaN or Inf anywhere makes this so
       if (fin - fin != 0.0) diagnose();
       theta = th; ffree_hz = ff;
     end

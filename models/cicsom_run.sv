@@ -25,7 +25,7 @@ module cicsom_run;
   logic   en = 1'b0, band = 1'b0;
   real    vtune = 0.0, vdd = 0.0, car_vav = 0.0, car_hz = 0.0, rf_vav = 0.0, rf_hz = 0.0;
   real    theta, ifout, ffree_hz, flock_hz;
-  logic   locked;
+  logic   locked, det;
   integer slips;
 
   cicsom_model #(.STEP_PS(STEP_PS)) dut (.*);

@@ -74,7 +74,7 @@ proc spice_run {name deck pre} {
     lappend out {*}$pre
     foreach l $lines {
         if {[regexp -nocase {^\s*\.include\s+spice/} $l]} continue
-        lappend out $l
+        lappend out {*}[inline $l $d]
     }
     set f [open [file join $d run.sp] w]
     puts $f [join $out \n]
@@ -84,6 +84,32 @@ proc spice_run {name deck pre} {
     puts $f "setcs sourcepath = ( \$sourcepath '$bench::root' )"
     close $f
     return $d
+}
+
+# inline LINE D -> the line, or, for an .include of one of the project's bench files (the frame),
+# that file's lines, each included file in turn; an .include of spice/cicsom.spice (the macro,
+# which is not a leaf cell) is read in too. $ROOT becomes the project's root, and the logic's image
+# that the macro's d_cosim names is linked into the run folder D as cosim.vvp (ngspice lowers the
+# case of a path in sim_args), as signoff does for its own decks.
+proc inline {line d} {
+    if {![regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+        set line [string map [list {$ROOT} $bench::root] $line]
+        if {[regexp {sim_args\s*=\s*\[\s*"([^"]+)"} $line -> img]} {
+            if {![file exists $img]} { error "the logic's image $img is missing (make logic-cosim)" }
+            file delete [file join $d cosim.vvp]
+            file link -symbolic [file join $d cosim.vvp] $img
+            regsub {sim_args\s*=\s*\[\s*"[^"]+"} $line {sim_args=["./cosim.vvp"]} line
+        }
+        return [list $line]
+    }
+    if {![regexp {^(bench/.*\.inc|spice/cicsom\.spice|spice/cicsom_coil\.spice)$} $path]} {
+        return [list $line]
+    }
+    set out {}
+    foreach l [split [slurp [file join $bench::root $path]] \n] {
+        lappend out {*}[inline $l $d]
+    }
+    return $out
 }
 
 # start D -> a channel to ngspice running D/run.sp (output in D/run.log); run.log.cmd marks the start

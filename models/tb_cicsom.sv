@@ -1,7 +1,9 @@
 // tb_cicsom: self-checking bench of the model (models/cicsom.sv) on tests/cases/model_params_tt.txt
 // (+cicsom_params=PATH). The expected figures are worked here from that file's values, not asked
 // of the model: f_free 2.50 GHz (BAND 0, VTUNE 0.9 V, VDD 1.8 V), f_L = 3.2e10*0.025*10 mV = 8 MHz
-// at -30 dBm, CG = 1.87 + 0.05*sin(theta), tau_tune 40 ns, push 41 MHz/V.
+// at -30 dBm, CG = 1.87 + 0.05*sin(theta), tau_tune 40 ns, push 41 MHz/V; the IF's beats and the
+// detector with the optional keys' defaults (Q_L 8, IF high-pass 20 MHz x2, low-pass 300 MHz,
+// detector 80 MHz x2, threshold 1 mV, hysteresis 0.5 mV), worked in section 8.
 // Ends with "tb_cicsom: N checks passed, M failed"; M > 0 ends in $fatal (exit 1).
 // +inject=x_en|x_band|nan_vtune|nan_car drives a bad input, which the model must stop on.
 // +verbose prints each passed check with its figures.
@@ -24,7 +26,7 @@ module tb_cicsom;
   logic   en = 1'b0, band = 1'b0;
   real    vtune = 0.9, vdd = 1.8, car_vav = 0.0, car_hz = 0.0, rf_vav = 0.0, rf_hz = 0.0;
   real    theta, ifout, ffree_hz, flock_hz;
-  logic   locked;
+  logic   locked, det;
   integer slips;
 
   cicsom_model dut (.*);
@@ -62,6 +64,22 @@ module tb_cicsom;
   // waits a time in ns, kept a whole number of 250 ps ticks so the bench stays half a tick off
   task automatic run_ns(input integer ns);
     #(ns * 1000);
+  endtask
+
+  // ---- the detector's rising edges (section 8) ----
+  integer n_det = 0;
+  always @(posedge det) n_det++;
+
+  // rising edges of det in each of nw windows of 0.5 us; the smallest and largest counts
+  task automatic det_windows(input integer nw, output integer nmin, output integer nmax);
+    integer w, n0;
+    nmin = 1 << 30; nmax = -1;
+    for (w = 0; w < nw; w++) begin
+      n0 = n_det;
+      run_ns(500);
+      if (n_det - n0 < nmin) nmin = n_det - n0;
+      if (n_det - n0 > nmax) nmax = n_det - n0;
+    end
   endtask
 
   // ---- slip recorder ----
@@ -284,6 +302,96 @@ module tb_cicsom;
     check(locked === 1'b1, "EN back high: locks again");
     check(slips == 0, "EN back high: slips counted from the enable");
     check(fabs(wrap(theta) - th_exp) * DEG < 0.2, $sformatf("EN back high: theta %.4f deg", wrap(theta) * DEG));
+
+    // 8. The IF's two beats and the detector (R24). Worked from the file's figures and the optional
+    // keys' defaults, with R(df) = T(df) H(|df|) / (T(40 MHz) H(40 MHz)), f_free 2.50 GHz:
+    //   T(40 MHz)  = 1/sqrt(1 + (2*8*40/2500)^2)  = 0.9688   H(40 MHz)  = 0.8 * 0.9912 = 0.7930
+    //   T(200 MHz) = 1/sqrt(1 + (2*8*200/2500)^2) = 0.6157   H(200 MHz) = 0.9901 * 0.8321 = 0.8239
+    //   T(240 MHz) = 0.5457                                  H(240 MHz) = 0.9931 * 0.7809 = 0.7755
+    //   R(200 MHz) = 0.6603, R(240 MHz) = 0.5508; the detector's two poles at 80 MHz pass
+    //   1/(1 + (f/80 MHz)^2): 0.8 at 40 MHz, 0.1379 at 200 MHz, 0.1 at 240 MHz.
+    // a. Locked at f_free + 0.5 f_L (theta -30 deg, CG 1.845) with the RF at -40 dBm (3.162 mV):
+    //    the IF is 5.834 mV at 40 MHz, 4.667 mV after the low-pass, over the 1 mV threshold: one
+    //    rising edge a period, 40 MHz * 0.5 us = 20 in every window (windows start half a tick
+    //    off the grid, where no edge lands).
+    run_ns(1000);
+    check(locked === 1'b1, "locked before the detector's checks");
+    begin : det_locked
+      integer nmin, nmax, i;
+      real    pk;
+      det_windows(4, nmin, nmax);
+      check(nmin == 20 && nmax == 20,
+            $sformatf("locked, RF -40 dBm: det's rising edges %0d..%0d a 0.5 us window, expected 20", nmin, nmax));
+      pk = 0.0;
+      for (i = 0; i < 400; i++) begin #250; if (dut.y2 > pk) pk = dut.y2; end
+      check(fabs(pk / (0.8 * (CG0 - 0.5 * CG1) * rf_vav) - 1.0) < 0.02,
+            $sformatf("detector's low-pass peak %.4g V, expected 0.8*CG*V_rf = %.4g V", pk,
+                      0.8 * (CG0 - 0.5 * CG1) * rf_vav));
+    end
+    // b. Locked with the RF off: the carrier's term is at DC (dtheta/dt = 0), where the high-pass
+    //    gives 0: no IF and no edge.
+    rf_vav = 0.0;
+    run_ns(100);
+    begin : det_dc
+      integer nmin, nmax, i;
+      real    pk;
+      det_windows(2, nmin, nmax);
+      pk = 0.0;
+      for (i = 0; i < 400; i++) begin #250; if (fabs(ifout) > pk) pk = fabs(ifout); end
+      check(nmax == 0 && pk < 1.0e-6,
+            $sformatf("locked, no RF: the carrier's DC term removed (|ifout| at most %.3g V, %0d edges)", pk, nmax));
+    end
+    // c. Unlocked 200 MHz off (the carrier 200 MHz above f_free, as on the wrong band) with both
+    //    beats: the carrier's at sqrt(200^2 - 8^2) = 199.84 MHz, 1.845*10 mV*0.6603 = 12.2 mV at the
+    //    IF (CG moves +-2.7 % with theta), 1.68 mV after the low-pass; the RF's at 239.84 MHz,
+    //    1.87*3.162 mV*0.5508 = 3.26 mV, 0.33 mV after it. The sum stays over 1 mV at each peak and
+    //    under 0.5 mV at each trough, so det follows the carrier's beat: 99.92 rising edges a
+    //    window, 99 or 100, never 19-21 (a bad window, though not the "fewer than 19" of a beat
+    //    under the threshold: that is case d).
+    rf_vav = $sqrt(100.0 * 1.0e-7);
+    car_hz = f0 + 200.0e6;
+    rf_hz  = car_hz + 40.0e6;
+    run_ns(1000);
+    begin : det_wrong
+      integer nmin, nmax;
+      det_windows(4, nmin, nmax);
+      check(locked === 1'b0 && nmin >= 99 && nmax <= 100,
+            $sformatf("unlocked 200 MHz off, carrier -30 dBm, RF -40 dBm: %0d..%0d edges a window, expected 99..100",
+                      nmin, nmax));
+    end
+    // d. The same 200 MHz off with the carrier at -40 dBm (3.162 mV, f_L 2.53 MHz) and the RF at
+    //    -50 dBm (1 mV): the beats are 3.86 mV and 1.03 mV at the IF, 0.53 and 0.10 mV after the
+    //    low-pass, 0.63 mV at most together, under the 1 mV threshold: no edge.
+    car_vav = $sqrt(100.0 * 1.0e-7);
+    rf_vav  = $sqrt(100.0 * 1.0e-8);
+    run_ns(200);
+    begin : det_weak
+      integer nmin, nmax;
+      det_windows(4, nmin, nmax);
+      check(nmax == 0,
+            $sformatf("unlocked 200 MHz off, carrier -40 dBm, RF -50 dBm: %0d edges a window at most, expected 0 (< 19)", nmax));
+    end
+    // e. No carrier and no RF: IF 0, no edge.
+    car_vav = 0.0; rf_vav = 0.0;
+    run_ns(100);
+    begin : det_quiet
+      integer nmin, nmax;
+      det_windows(2, nmin, nmax);
+      check(nmax == 0 && det === 1'b0, $sformatf("no carrier, no RF: %0d edges, det %b", nmax, det));
+    end
+    // f. EN low: det 0 with the IF (locked, RF -40 dBm) there the moment before.
+    car_vav = VC30; rf_vav = $sqrt(100.0 * 1.0e-7);
+    car_hz = f0 + 0.5 * fl;
+    rf_hz  = car_hz + 40.0e6;
+    run_ns(2000);
+    en = 1'b0;
+    begin : det_off
+      integer n0;
+      run_ns(1);
+      n0 = n_det;
+      run_ns(500);
+      check(det === 1'b0 && n_det == n0, "EN low: det 0, no edge");
+    end
 
     $display("tb_cicsom: %0d checks passed, %0d failed", n_pass, n_fail);
     if (n_fail > 0) $fatal(1, "tb_cicsom: %0d checks failed", n_fail);

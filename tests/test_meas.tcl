@@ -61,16 +61,44 @@ test read-6 {nan or inf in a row is refused} -setup {
     }
 } -result {{1 1} {1 1} {1 1}}
 
-test read-7 {time that does not increase is refused} -setup {
+test read-7 {time that goes back is refused} -setup {
     set f [open [file join $G g7.txt] w]
     puts $f " time vd"
     puts $f " 0.0e+00 1.0e-01"
-    puts $f " 1.0e-12 1.0e-01"
+    puts $f " 2.0e-12 1.0e-01"
     puts $f " 1.0e-12 1.0e-01"
     close $f
 } -body {
     read_wave [file join $G g7.txt] {vd}
 } -returnCodes error -match glob -result {*line 4: time*does not increase*}
+
+# ngspice repeats a time point while XSPICE's events iterate at one instant (doc/notes 79): the run
+# of equal times keeps its last row, in every column; the rows before and after stay.
+test read-7b {repeated time points: the last row of each run is kept} -setup {
+    set f [open [file join $G g7b.txt] w]
+    puts $f " time vd ifout"
+    puts $f " 0.0e+00 1.0e-01 5.0e-01"
+    puts $f " 1.0e-12 2.0e-01 6.0e-01"
+    puts $f " 1.0e-12 3.0e-01 7.0e-01"
+    puts $f " 1.0e-12 4.0e-01 8.0e-01"
+    puts $f " 2.0e-12 5.0e-01 9.0e-01"
+    puts $f " 2.0e-12 6.0e-01 1.0e+00"
+    puts $f " 3.0e-12 7.0e-01 1.1e+00"
+    close $f
+} -body {
+    set w [read_wave [file join $G g7b.txt] {vd ifout}]
+    list [dict get $w time] [dict get $w vd] [dict get $w ifout]
+} -result {{0.0 1e-12 2e-12 3e-12} {0.1 0.4 0.6 0.7} {0.5 0.8 1.0 1.1}}
+
+test read-7c {a record of one repeated time point is too short} -setup {
+    set f [open [file join $G g7c.txt] w]
+    puts $f " time vd"
+    puts $f " 1.0e-12 1.0e-01"
+    puts $f " 1.0e-12 2.0e-01"
+    close $f
+} -body {
+    read_wave [file join $G g7c.txt] {vd}
+} -returnCodes error -match glob -result {*1 distinct time point(s), too few samples*}
 
 test read-8 {a header that does not start with time is refused} -setup {
     set f [open [file join $G g8.txt] w]

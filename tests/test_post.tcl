@@ -87,6 +87,23 @@ test post-tuning-7 {a step of 0 or of 20 ps fails, printing nothing} -body {
     set out
 } -result {{1 {} 1} {1 {} 1}}
 
+# One transient in four segments: each record runs from t = 0 to its segment's end and carries
+# another tone (phase-continuous) before its own window's start t_settle_bB_tT_s, which the post
+# must use instead of
+# t_settle_s (a window from t_settle_s = 5 ns would mix in the first tone and read between them).
+test post-tuning-8 {each record's own window start from tuning.par} -body {
+    set d [folder tun8]
+    foreach {b t f0 f1 t1} {0 0 2.30e9 2.35e9 60e-9 1 0 2.50e9 2.41e9 70e-9 1 1 2.20e9 2.52e9 80e-9 0 1 2.60e9 2.45e9 90e-9} {
+        set ts [expr {$t1 - 35e-9}]
+        waves::write [file join $d tuning_b${b}_t${t}.txt] {vd} \
+            [list "0.4*sin(2*\$pi*(\$t < $ts ? $f0*\$t : $f0*$ts + $f1*(\$t - $ts)))"] 0 $t1 2e-12 3e-12
+        lappend own t_settle_b${b}_t${t}_s $ts
+    }
+    waves::par [file join $d tuning.par] [list t_settle_s 5e-9 t_step_s 1e-15 {*}$own]
+    set r [waves::run post_tuning.tcl $d]
+    list [dict get $r code] {*}[tuning_figs $r]
+} -result {0 2.350000 2.450000 2.410000 2.520000 2.350000 2.520000 0.000}
+
 # ---------------------------------------------------------------------------------------------
 # Start-up: enable at 20 ns, a glitch peak at 50 ns, the envelope rising from 100 ns (tau 20 ns).
 

@@ -24,7 +24,8 @@ namespace eval datasheet {
         tuning extracted startup extracted lock extracted lockweak extracted convert extracted
         ripple extracted receive extracted core_push extracted offcurrent extracted
         inbuf schematic ifamp schematic lomon schematic reenable schematic noise schematic
-        model model core_osc extracted
+        model model core_osc extracted search extracted ifdet schematic bsdrv schematic
+        logic {logic, RTL and gates} flow {flow, routed}
     }
 }
 
