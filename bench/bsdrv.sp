@@ -3,38 +3,42 @@ cicsom bsdrv: the logic's boundary, edges into the real loads and static current
 * switch XSW with its MIMs and bias network, the tank ends at VDD as the coil's centre tap holds them,
 * the tail off), LOCK into 0.1 pF; the pins CLK, EN, AUTO, BAND from 0.5 ns edges through 100 ohm;
 * BSELD and LOCKD from 0.1 ns edges as the logic's dac_bridges drive them; CLKD..BANDD open (the
-* adc_bridges draw nothing). One transient of 60 ns on a 1 ps step: every input high from 10 ns, low
-* from 35 ns. Prints the 10-90 % rise and fall times of BSEL and LOCK and of the input buffers' outputs
-* (ns), the delays from the inputs' 50 % to the outputs' 50 % (ns), and the supply current with every
-* input at a rail, averaged over [28, 33] ns (high) and [53, 58] ns (low) (uA).
+* adc_bridges draw nothing). One transient of 430 ns on a 2 ps step: every input high from 10 ns, low
+* from 210 ns. Prints the 10-90 % rise and fall times of BSEL and LOCK and of the input buffers' outputs
+* (ns), the delays from the inputs' 50 % to the outputs' 50 % (ns), and the block's own supply current
+* with every input at a rail, averaged over [180, 205] ns (high) and [395, 420] ns (low) (uA): the
+* band switch's source and drain settle through the core's 60 kohm and 0.6 pF (36 ns), and BSEL
+* supplies the gate's share of that for about 150 ns (4 uA 20 ns after the edge at tt).
 .include spice/cicsom_bsdrv.spice
 .include spice/cicsom_core.spice
 
 VSUP vs 0 DC {vdd}
 VSNS vs vdda 0
 * pins through 100 ohm, 0.5 ns edges
-VCK ckx 0 PULSE(0 {vdd} 10n 0.5n 0.5n 25n 100n)
+VCK ckx 0 PULSE(0 {vdd} 10n 0.5n 0.5n 200n 500n)
 RCK ckx clk 100
-VEN enx 0 PULSE(0 {vdd} 10n 0.5n 0.5n 25n 100n)
+VEN enx 0 PULSE(0 {vdd} 10n 0.5n 0.5n 200n 500n)
 REN enx en 100
-VAU aux 0 PULSE(0 {vdd} 10n 0.5n 0.5n 25n 100n)
+VAU aux 0 PULSE(0 {vdd} 10n 0.5n 0.5n 200n 500n)
 RAU aux auto 100
-VBD bdx 0 PULSE(0 {vdd} 10n 0.5n 0.5n 25n 100n)
+VBD bdx 0 PULSE(0 {vdd} 10n 0.5n 0.5n 200n 500n)
 RBD bdx band 100
 * the logic's outputs: ideal, 0.1 ns edges (the dac_bridges of the macro)
-VBS bseld 0 PULSE(0 {vdd} 10n 0.1n 0.1n 25n 100n)
-VLK lockd 0 PULSE(0 {vdd} 10n 0.1n 0.1n 25n 100n)
+VBS bseld 0 PULSE(0 {vdd} 10n 0.1n 0.1n 200n 500n)
+VLK lockd 0 PULSE(0 {vdd} 10n 0.1n 0.1n 200n 500n)
 XBS clk en auto band clkd end autod bandd bseld lockd bsel lock vdda 0 cicsom_bsdrv
+* the core's supply apart from the block's (VSNS carries only the block's current)
+VCOR vcor 0 DC {vdd}
 * loads: the core's band bit (BAND port), the tank ends at VDD, varactor levels at typical values,
 * tail off (VTG at VSS; CS held by 1 Mohm); LOCK's 0.1 pF
-XCORE vdda vdda cs vti vbd bsel 0 vdda 0 cicsom_core
+XCORE vcor vcor cs vti vbd bsel 0 vcor 0 cicsom_core
 VVTI vti 0 1.0
 VVBD vbd 0 1.4
 RCS cs 0 1meg
 CLK0 lock 0 0.1p
 
 .control
-tran 1p 60n 0 1p
+tran 2p 430n 0 2p
 let v10 = 0.1*v(vs)[0]
 let v50 = 0.5*v(vs)[0]
 let v90 = 0.9*v(vs)[0]
@@ -69,8 +73,8 @@ let td_lock_ns = td_lock_r*1e9
 let td_clk_ns = max(td_clk_r, td_clk_f)*1e9
 * static current, every input at a rail
 let isup = i(vsns)
-meas tran ih avg isup from=28n to=33n
-meas tran il avg isup from=53n to=58n
+meas tran ih avg isup from=180n to=205n
+meas tran il avg isup from=395n to=420n
 let static_high_ua = ih*1e6
 let static_low_ua = il*1e6
 let static_ua = max(abs(static_high_ua), abs(static_low_ua))

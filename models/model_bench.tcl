@@ -98,7 +98,7 @@ proc inline {line d} {
             if {![file exists $img]} { error "the logic's image $img is missing (make logic-cosim)" }
             file delete [file join $d cosim.vvp]
             file link -symbolic [file join $d cosim.vvp] $img
-            regsub {sim_args\s*=\s*\[\s*"[^"]+"} $line {sim_args=["./cosim.vvp"]} line
+            regsub {sim_args\s*=\s*\[\s*"[^"]+"} $line {sim_args=["./cosim.vvp"} line
         }
         return [list $line]
     }

@@ -2,7 +2,7 @@
 * DET, which the band-select logic counts against CLK (40 MHz +- 2 MHz = 19-21 edges in 0.5 us).
 *
 *   IN -[19k]-+-[33k]-+-||0.3p-- G1 [inv 1] O1 -||- [inv 2] -||- [inv 3] -||- G4 [inv 4] O4
-*            0.1p    40f          |__Rf1 2M__|       Rf2 1M      Rf3 1M        |__Rf4 1M__|
+*            0.1p    40f          |__Rf1 2M__|       Rf2 0.5M    Rf3 0.5M      |__Rf4 0.5M__|
 *   O4 -[20k]- DA -[60k]- DB -[200k]- D [INV1 lvt] SO [inverter] DET
 *             0.125p     40f          8f    DA -[550k]- DET (hysteresis), DA -[395k]- VSS (offset)
 *
@@ -14,9 +14,9 @@
 *    loss is about 2 dB on top of its shape (note 81).
 * 2. Limiter: four self-biased CMOS inverters (lvt, l = 0.35), each AC-coupled (0.3 pF) so that the
 *    offsets of the stages do not add, each biased at its own trip point by a poly resistor from its
-*    output to its input; about 65 dB at 40 MHz at tt, 60 dB at ss_cold. lvt devices: with the
-*    standard ones, V_tn + |V_tp| exceeds 1.62 V at ss, -40 C, and a self-biased inverter sits in
-*    weak inversion there (its gm fell 11 times from tt in a survey run; lvt: 0.7 times).
+*    output to its input; about 65 dB at 40 MHz at tt, 60 dB at ss_cold. lvt devices: a
+*    self-biased inverter of the standard ones sat in weak inversion at ss_cold (0.04 uA, its gm 11
+*    times below tt's in a survey run; lvt: 0.7 times).
 * 3. Discriminator and hysteresis: three RC sections (poles near 70 MHz) take the limiter's square
 *    wave to D; a 40 MHz square wave swings D by several hundred mV, while a limited 150 MHz one
 *    (the wrong band's beat) moves it by tens of mV. The divider XRBOT holds D's rest level (no IF)
@@ -81,9 +81,10 @@ XCU SU VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * Inverters 1-3: lvt nfet w=0.5 / pfet w=1, l=0.35 (the pfet lvt's shortest length): about 25 uA at
 * the trip point at tt, gain about 8.5 at 40 MHz loaded by the next stage. Header: standard pfet
 * w=4 l=0.15 in series with the inverter's pfet (gate at VSS: about 0.6 V of overdrive at 1.62 V,
-* tens of mV at 25 uA), off with EN; lvt headers leaked 2.4 uA at ff_hot with EN low (note 84). Start switch: pfet lvt w=1,
-* n-well at VDD: 8 kohm at tt and 26 kohm at ss_cold at mid-supply (survey run), against the
-* stage's 1-2 Mohm; w=1 rather than 4, whose gate overlap kicked G1 by 5 mV at release.
+* tens of mV at 25 uA), off with EN; lvt headers leaked 2.4 uA at ff_hot with EN low (note 84).
+* Start switch: pfet lvt w=1, n-well at VDD: 8 kohm at tt and 26 kohm at ss_cold at mid-supply
+* (survey run), against the stage's 0.5-2 Mohm; w=1 rather than 4, whose gate overlap kicked G1 by
+* 5 mV at release.
 * Stage 1. Rf1 2 Mohm rather than 1: its Miller resistance loads the low-pass's second section.
 XCC1 N2 G1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRF1 O1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
@@ -91,24 +92,26 @@ XW1 O1 SU G1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=
 XH1 S1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP1 O1 G1 S1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1 O1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Stage 2. 0.3 pF coupling against about 15 fF of input: 0.3 dB of division; with Rf 1 Mohm the
-* stage's high-pass corner is (1 + A) / (2 pi Rf C) near 8 MHz
+* Stage 2. 0.3 pF coupling against about 15 fF of input: 0.3 dB of division. Rf 0.5 Mohm: the stage's
+* high-pass corner (1 + A) / (2 pi Rf C) near 16 MHz, so that the chain's gain a few MHz from DC stays
+* low; with 1 Mohm the window's release (a slow step of a few tenths of a mV at G1) came out of the
+* last stage as waves of 0.8 V that still crossed the threshold 0.6 us after EN at ss_cold (note 80)
 XCC2 O1 G2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XRF2 O2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRF2 O2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XW2 O2 SU G2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH2 S2 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 O2 G2 S2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2 O2 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Stage 3
 XCC3 O2 G3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XRF3 O3 G3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRF3 O3 G3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XW3 O3 SU G3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH3 S3 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP3 O3 G3 S3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3 O3 G3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Stage 4, twice the width (same trip point): it drives the discriminator's 20 kohm near rail to rail
 XCC4 O3 G4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XRF4 O4 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRF4 O4 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XW4 O4 SU G4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH4 S4 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XP4 O4 G4 S4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

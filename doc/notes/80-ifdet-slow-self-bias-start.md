@@ -21,6 +21,11 @@ gradually afterwards. A switch of w=4 on the first stage kicked its input by abo
 (its gate overlap), which the 60 dB behind it turned into rail-to-rail waves at ss_cold: w=1 on
 every stage (26 kohm at ss_cold, still far below the 1-2 Mohm) and the 100 ns release.
 
-**Run.** bench ifdet: start_ns (the last output within 5 % of its final level, quiet case) and
-edges_start_ns (the first of the regular 40 MHz edges at 1.5 mV) at the three corners; the figures
-are in the hand-off (build/handoff/ifdet.md).
+A first cut with 1 Mohm bias resistors in stages 2-4 still turned the release (a slow step of a few
+tenths of a mV at the first input) into waves of 0.8 V at the last output, crossing the threshold
+0.6 us after EN at ss_cold (one edge in the quiet window): 0.5 Mohm there raises each stage's
+high-pass corner to about 16 MHz and keeps the chain's gain a few MHz from DC low.
+
+**Run.** bench ifdet at tt / ss_cold / ff_hot: start_ns (the limiter's last output within 5 % of its
+final level, no input) 299 / 385 / 3 ns, edges_start_ns (the first of the regular 40 MHz edges at
+1.5 mV) 176 / 255 / 172 ns after EN; no edge in the quiet case's window [0.5, 1.5] us at any corner.

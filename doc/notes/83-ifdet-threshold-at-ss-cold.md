@@ -16,5 +16,6 @@ trip point at all.
 than two sections at 40 MHz, 150 MHz falls as the cube), a divider that holds the rest level 8 % of
 the trip point below the hysteresis inverter's threshold, hysteresis from DET through 550 kohm
 (about 60 mV), and the hysteresis inverter with the limiter's W/L so that its threshold tracks the
-level the limiter rests at. bench ifdet: 40 edges per us at 1.5 mV and none with the beats at
-every corner (hand-off).
+level the limiter rests at. bench ifdet: 40 edges per us at 1.5 and at 50 mV, none with no input,
+none with 50 uV, and no window with more than 0 edges in the ten two-tone cases, at tt, ss_cold and
+ff_hot.
