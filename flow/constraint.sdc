@@ -4,8 +4,8 @@ current_design cicsom_bandsel
 # The reference clock: 16 MHz.
 set clk_period_ns 62.5
 # The lock detector's output, whose rising edges clock the Gray counter: the fastest edge rate the
-# detector passes, which its block bench states (bench ifdet, fmax_edge_mhz: 79 / 60 / 100 MHz at
-# tt / ss_cold / ff_hot, its discriminator's RC sections limiting it), taken twice over for what
+# detector passes, which its block bench states (bench ifdet, fmax_edge_mhz: 60 / 60 / 80 MHz at
+# tt / ss_cold / ff_hot, its discriminator's RC sections limiting it), taken 2.5 times over for what
 # the bench did not drive: 200 MHz. This is the one place it is set.
 set edet_period_ns 5.0
 

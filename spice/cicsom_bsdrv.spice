@@ -10,10 +10,10 @@
 * source and drain sit on the band MIMs (0.6 pF each, to the tank), about 126 fF of gate oxide
 * (100 x 0.15 um at 8.4 fF/um2) plus overlap and fringe (about 0.3 fF/um a side, 60 fF) and its
 * channel's share of the MIMs in series while it turns on, plus XMBP/XMBN (3 fF) and the wire: about
-* 0.25 pF, checked against the core itself in bench bsdrv. For 0.5 ns (2.2 R C) into 0.25 pF the last
-* stage needs R_on below 900 ohm at ss_cold (1.62 V, -40 C): nfet w=6, pfet w=14 (from the kit's
-* on-current at ss_cold, about 280 and 120 uA/um). Standard-V_t devices throughout: their leakage
-* with EN low (every input at a rail) stays in the pA-nA range.
+* 0.25 pF by this estimate. For 0.5 ns (2.2 R C) into 0.25 pF the last stage needs R_on below 900 ohm
+* at ss_cold (1.62 V, -40 C). A first cut of nfet w=6 / pfet w=14 gave 0.15 ns at ss_cold against the
+* core itself (bench bsdrv), so the gate loads less than estimated, and its pfet leaked about 0.7 uA at
+* ff_hot: half of it (n 3 / p 7) is used. Standard-V_t devices throughout.
 * Ports: CLK EN AUTO BAND (pins), CLKD END AUTOD BANDD (to the logic), BSELD LOCKD (from the logic),
 * BSEL (to the core's BAND), LOCK (pin), VDD, VSS.
 .subckt cicsom_bsdrv CLK EN AUTO BAND CLKD END AUTOD BANDD BSELD LOCKD BSEL LOCK VDD VSS
@@ -52,13 +52,13 @@ XBP2 BANDD BANDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XBN2 BANDD BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- BSEL driver: taper of about 5 ----
-* pre-driver n 1.2 / p 3: loads the dac_bridge like a real gate (about 6 fF) and drives the last
-* stage's 20 um of gate (about 40 fF) in about 0.2 ns at ss_cold
-XSP1 BSB BSELD VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSN1 BSB BSELD VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.78 ps=2.78
-* last stage n 6 / p 14 (two fingers each): R_on below 900 ohm at ss_cold into about 0.25 pF
-XSP2 BSEL BSB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
-XSN2 BSEL BSB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* pre-driver n 0.6 / p 1.5: loads the dac_bridge like a real gate (about 3 fF) and drives the last
+* stage's 10 um of gate (about 20 fF) in about 0.2 ns at ss_cold
+XSP1 BSB BSELD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSN1 BSB BSELD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* last stage n 3 / p 7: into the band switch's gate within 0.5 ns at ss_cold (bench bsdrv)
+XSP2 BSEL BSB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XSN2 BSEL BSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- LOCK driver: 0.1 pF plus the wire ----
 * pre-driver n 0.5 / p 1.2; last stage n 2.5 / p 6: R_on about 1.5 kohm at ss_cold, 2.2 R C = 0.36 ns

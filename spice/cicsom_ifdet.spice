@@ -82,9 +82,9 @@ XCU SU VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * the trip point at tt, gain about 8.5 at 40 MHz loaded by the next stage. Header: standard pfet
 * w=4 l=0.15 in series with the inverter's pfet (gate at VSS: about 0.6 V of overdrive at 1.62 V,
 * tens of mV at 25 uA), off with EN; lvt headers leaked 2.4 uA at ff_hot with EN low (note 84).
-* Start switch: pfet lvt w=1, n-well at VDD: 8 kohm at tt and 26 kohm at ss_cold at mid-supply
-* (survey run), against the stage's 0.5-2 Mohm; w=1 rather than 4, whose gate overlap kicked G1 by
-* 5 mV at release.
+* Start switch: pfet lvt w=1, n-well at VDD: a w=2 one conducts 8 kohm at tt and 26 kohm at ss_cold
+* at mid-supply (survey run), w=1 about twice that, against the stage's 0.5-2 Mohm; w=1 rather than
+* 4, whose gate overlap kicked G1 by 5 mV at release.
 * Stage 1. Rf1 2 Mohm rather than 1: its Miller resistance loads the low-pass's second section.
 XCC1 N2 G1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRF1 O1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000

@@ -21,10 +21,13 @@ end and in signoff/pending.
 | RFIN | in | carrier and RF from a 50 ohm source, terminated on chip (50 ohm poly), DC-blocked |
 | IBIAS | in | bench bias current, 50 uA into the pin |
 | VTUNE | in | tune voltage, 0-1.8 V (through 1 kohm in the benches) |
-| BAND | in | band bit: 1 = low band (the band MIM switched in), 0 = high band |
-| EN | in | enable, high = on; low = every bias off (off current in the table) |
+| BAND | in | AUTO low: the band bit, 1 = low band (the band MIM switched in), 0 = high band; AUTO high: the band the search starts from |
+| AUTO | in | 1 = the band-select search drives the band bit; 0 = BAND drives it (LOCK reports in both) |
+| CLK | in | reference clock from the chip, 16 MHz +- 100 ppm, 1.8 V CMOS; it may stop (band and LOCK hold) |
+| EN | in | enable, high = on; low = every bias off and the logic reset (off current in the table) |
 | IFOUT | out | the IF, into the next stage's 2 pF and 10 kohm |
 | LOMON | out | LO monitor (buffered TN), into 0.5 pF |
+| LOCK | out | 1 = the IF has been at 40 MHz +- 2 MHz for two successive 0.5 us windows; drives 0.1 pF |
 
 ## Operating conditions
 
@@ -43,11 +46,65 @@ end and in signoff/pending.
 
 1. Enable (EN high). The core starts from the enable edge with no help (start-up row); the IF
    amplifier's start window settles IFOUT's level within its settle row.
-2. Find the channel: with the carrier off, set BAND and VTUNE for a free-running frequency at the
-   channel (each bench of the sign-off does this by a short search; the tuning curves below give
-   the starting point at each corner). Both bands overlap inside 2.40-2.48 GHz at every corner.
+2. Find the channel: with the carrier off, set VTUNE (and, with AUTO low, BAND) for a free-running
+   frequency at the channel (each bench of the sign-off does this by a short search; the tuning
+   curves below give the starting point at each corner). Both bands overlap inside 2.40-2.48 GHz at
+   every corner.
 3. Send the carrier within the lock range of the channel (7.8-8.6 MHz at -30 dBm over the corners:
-   the model's model_lock_range in the table, CI run of 210f6e8; lock-range curve below) and the RF 40 MHz above it; the IF appears at IFOUT within the lock-time row.
+   the model's model_lock_range in the table; lock-range curve below) and the RF 40 MHz above it;
+   the IF appears at IFOUT within the lock-time row.
+
+## Band-select search (AUTO high)
+
+With AUTO high the macro picks the band bit itself. A lock detector (cicsom_ifdet: a second-order
+low-pass near 80 MHz from IFOUT, a four-stage limiter, a discriminator and a stage with hysteresis)
+squares the IF; the band-select logic (rtl/cicsom_bandsel.sv) counts its rising edges over windows
+of 8 CLK (0.5 us at 16 MHz) and calls a window good at 19-21 edges, 40 MHz +- 2 MHz, which the IF
+is only while the core is locked (f_IF = f_RF - f_LO, with f_LO = f_carrier).
+
+**Contract.** VTUNE, from the chip, puts one band's free-running frequency within the carrier's
+lock range at the die's own process and temperature: within about +-13 to +-40 mV of the channel's
+VTUNE at the channel's slope of 200-600 MHz/V (the lock range at -30 dBm is 7.8-8.6 MHz, model). A
+chip finds such a VTUNE by stepping its DAC while it watches LOCK. The search does not drive VTUNE,
+and with VTUNE mis-set so that neither band locks it alternates the band for as long as EN stays
+high (a wake-up receiver waits for its base station; logic bench case vtune_misset_3fl).
+
+**Operating condition.** The base station's acquisition preamble carries the RF tone (-40 dBm or
+more, 40 MHz above the carrier) with the carrier: the search counts the RF's beat, so a carrier
+alone never raises LOCK.
+
+**Timing** (CLK edges counted after EN's rise; logic bench on the RTL and the routed gate netlist,
+and bench search on the whole circuit):
+- EN low resets the logic at once (LOCK 0, the band bit = BAND); its release is synchronised to CLK
+  (2 edges). After a 20-CLK start wait (the core's start and the IF amplifier's start window) the
+  first window is judged at edge 32.
+- A bad window toggles the band; 4 CLK settle, and the next window is judged 14 CLK later.
+- LOCK rises with the second good window in a row: edge 40 when BAND names the right band, edge 54
+  (3.4 us) when it names the wrong one, against the plan's 58 CLK (3.6 us) and 5 us.
+- Once LOCK has risen the band is held until EN falls or AUTO is cycled. A missing IF (OOK data, a
+  fade, a carrier drop) clears LOCK after two bad windows and sets it again after two good ones; the
+  band never moves.
+- AUTO low: the band bit follows BAND at once (through the logic's input and its multiplexer); LOCK
+  still reports. AUTO low then high restarts the search from BAND's band.
+- CLK stopped: the band and LOCK hold. The window that spans the stop is judged on what it counted;
+  LOCK is valid again after that window and two whole windows (at most 24 CLK after CLK resumes).
+
+@SEARCHFIG@
+
+**Known limitation.** An unlocked core whose free-running frequency lies 40 +- 2 MHz from the
+carrier (VTUNE mis-set by that much) puts the carrier's own beat at 40 MHz, and the detector
+counts it as the IF: LOCK rises with the core unlocked. The logic bench shows the case (a listed
+limitation, not counted as a pass). The contract above keeps VTUNE within the lock range, far
+from it.
+
+**The logic's supply.** The logic is event-driven in the analog runs, so its supply current is not
+in them. From the flow's power report (OpenSTA, routed design with its parasitics, CLK at 16 MHz and
+the detector's edges at 40 MHz): @LOGICPOWER@. Through the benches' 0.1 ohm rail that mean current is
+a few microvolts, three orders under the 10 mV ripple condition; the report gives no peak current,
+and none is estimated here. With EN low the logic's clocks stop and only its leakage remains:
+@LOGICLEAK@ at the fast Liberty corner (ff, 100 C, 1.95 V), to be added to the macro's off current
+in the table (whose transistor figure, bench offcurrent, has the logic as events only).
+
 
 ## Sign-off figures
 

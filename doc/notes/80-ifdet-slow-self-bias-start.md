@@ -19,7 +19,8 @@ at every corner, a ratio of one RC), then 150 kohm into 0.65 pF (SU), so the pfe
 resistors (n-well at VDD, note 82) are fully on while each stage settles diode-connected and open
 gradually afterwards. A switch of w=4 on the first stage kicked its input by about 5 mV at release
 (its gate overlap), which the 60 dB behind it turned into rail-to-rail waves at ss_cold: w=1 on
-every stage (26 kohm at ss_cold, still far below the 1-2 Mohm) and the 100 ns release.
+every stage (a w=2 switch conducts 26 kohm at ss_cold in a survey run, w=1 about twice that, still
+far below the 0.5-2 Mohm) and the 100 ns release.
 
 A first cut with 1 Mohm bias resistors in stages 2-4 still turned the release (a slow step of a few
 tenths of a mV at the first input) into waves of 0.8 V at the last output, crossing the threshold

@@ -14,5 +14,5 @@ from half and its mean moved the discriminator toward its threshold. A mean that
 40 MHz envelope is the false count of design-review finding R24.
 
 **Fix.** The switches' n-wells at VDD: no diffusion can forward-bias, and the switch still conducts
-26 kohm at mid-supply at ss_cold (survey run). The same case then moves the discriminator by tens of
+26 kohm at mid-supply at ss_cold for w=2 (survey run; w=1 is used). The same case then moves the discriminator by tens of
 mV only (bench ifdet, twotone_max_per_window 0 at the three corners).

@@ -25,7 +25,7 @@ the detector states its rate and the logic is settled.
 edge ahead, and the Gray register is the binary count of the edge before, one XOR a bit
 (rtl/cicsom_bs_edgecnt.sv). At a 2.5 ns edge period its worst path was still -0.366 ns at the slow
 corner (a flop's clock to Q 0.87 ns, two half adders, 0.33 ns setup). The detector's bench then
-stated its fastest edge rate: 79 / 60 / 100 MHz at tt / ss_cold / ff_hot (its discriminator's RC
-sections set it), and the SDC takes 200 MHz (5 ns), twice the fastest. `make flow` on that: route
+stated its fastest edge rate: 60 / 60 / 80 MHz at tt / ss_cold / ff_hot in its final form (79 / 60 /
+100 MHz in an earlier one; its discriminator's RC sections set it), and the SDC takes 200 MHz (5 ns). `make flow` on that: route
 violations 0, worst slack +0.473 ns at slow (hold; setup +1.829) and +0.120 ns at fast (hold; setup
 +3.977), leakage 1.69 uA at the fast corner.
