@@ -9,18 +9,19 @@ cicsom tuning: free-running frequency at BAND 0/1 and VTUNE 0/1.8 V
 * the VTUNE step (the tune level's and the gate level's settling, about 8 time constants; doc/notes
 * 78 has the check against the four separate runs this replaces). Each record tuning_bB_tT.txt is
 * the run up to the end of its segment, and tuning.par gives the start of its window.
-* Step pinned at 4 ps, written to tuning.par: the post takes the trapezoidal integrator's shift,
-* (w*h)^2/12 = 0.8 MHz at 2.44 GHz, out of each frequency (at 2 ps, uncorrected, the run cost twice
-* as much; doc/notes 16).
+* Step pinned at 8 ps, written to tuning.par: the post takes the trapezoidal integrator's shift,
+* (w*h)^2/12 = 3.1 MHz at 2.44 GHz, out of each frequency (doc/notes 16). At 4 ps, the step this
+* bench had before the logic was in the macro, ngspice stopped at the first CLK edge after EN
+* ("timestep too small", every corner; doc/notes 78); the other whole-macro benches run at 8 ps.
 .param vtune=0 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=1 fif=40meg
 .include bench/cicsom_frame.inc
 .save v(xdut.tp) v(xdut.tn) v(enx)
-.tran 4p 1550n 0 4p
+.tran 8p 1550n 0 8p
 .control
 set wr_singlescale
 set wr_vecnames
 echo "t_settle_s 300e-9" > tuning.par
-echo "t_step_s 4e-12" >> tuning.par
+echo "t_step_s 8e-12" >> tuning.par
 echo "t_settle_b0_t0_s 300e-9" >> tuning.par
 echo "t_settle_b1_t0_s 600e-9" >> tuning.par
 echo "t_settle_b1_t1_s 1200e-9" >> tuning.par

@@ -337,9 +337,11 @@ misses its own budgets there (settling, start window, supply and high-pass rows)
 Loops and self-biased parts
 ===========================
 
-Read from every subcircuit in ``spice/``. No block is self-biased: every bias starts from the
-bench's 50 uA into IBIAS (``cicsom_tail``), so no start-up circuit is needed and each start is that
-of the enable edge. Diode-connected mirrors are one-pole local loops and are not listed one by one.
+Read from every subcircuit in ``spice/``. Every bias of the mixer starts from the bench's 50 uA into
+IBIAS (``cicsom_tail``), so no start-up circuit is needed there and each start is that of the enable
+edge. The one self-biased block is the lock detector's limiter (``cicsom_ifdet``), with its own start
+window; the band-select logic holds no analog loop (its search is a sequence of windows, shown by
+the logic bench). Diode-connected mirrors are one-pole local loops and are not listed one by one.
 
 .. list-table::
    :header-rows: 1
@@ -413,3 +415,18 @@ of the enable edge. Diode-connected mirrors are one-pole local loops and are not
 
 Not in the design, so not listed: the channel search's secant on VTUNE, a loop of the benches,
 judged through the ``channel_*`` rows; the band bit's inverter, which is open-loop logic.
+   * - lock detector's limiter (``cicsom_ifdet``: four self-biased inverters ``XP1``-``XN4``, each
+       biased by a poly resistor from its output to its input; start switches across those resistors
+       held by ``SU`` for about 100 ns after EN; discriminator ``INV1`` with hysteresis ``XRFB``)
+     - self-biased stages: start from EN with no input; no edge with no IF (the hysteresis)
+     - bench ``ifdet`` (EN rises at 20 ns from an operating point with EN low, no .ic): start_ns,
+       the last stage's output within 5 % of its final level; edges_start_ns (1.5 mV at 40 MHz);
+       rows ``ifdet_quiet``, ``ifdet_1m5``; no row on start_ns
+     - 299 / 385 / 3 ns; edges from 176 / 255 / 172 ns; no edge with no IF (schematic, the
+       detector's block runs of its design, bench ifdet; the CI run's rows in the README)
+   * - band-select search (``rtl/cicsom_bandsel.sv`` with the detector and the core)
+     - a sequence, not a loop: a bad window toggles the band, two good ones end the search; with
+       neither band locking it alternates for as long as EN is high
+     - logic bench (``models/tb_bandsel.sv``) on the RTL and the gate netlist; bench ``search`` at
+       every corner (rows ``search_time``, ``search_band``, ``search_lock``, ``search_receive``)
+     - @LOOPSEARCH@

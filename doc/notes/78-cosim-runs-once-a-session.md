@@ -28,3 +28,14 @@ tt`, the detector and boundary then stand-ins): BAND 0 / VTUNE 0 2.3835 GHz, BAN
 2.2364, BAND 1 / VTUNE 1.8 V 2.4620, BAND 0 / VTUNE 1.8 V 2.6596. The four separate runs (CI run of
 210f6e8): f_min 2.236 and f_max 2.66 GHz; the first segment, a run of its own before this change,
 read 2.383460 GHz.
+
+**Then.** In the CI run of commit 893c72a the tuning bench at its 4 ps step stopped at 41.25 ns,
+the first CLK edge after EN, at every corner ("timestep too small", the tune transconductor's
+body node or the VTUNE source's branch named), with the real detector and boundary in the macro;
+the same deck cut to 100 ns stopped there again with gear integration and with reltol 1e-4, and ran
+through at 8 ps. The tuning bench now runs at 8 ps like every other whole-macro bench, the post
+taking the integrator's 3.1 MHz out as before (doc/notes 16).
+At 8 ps (`signoff sim signoff/cicsom.toml tuning`, every corner, the tree of this change): f_min
+2.2365 / 2.1386 / 2.3417 GHz and f_max 2.6596 / 2.5368 / 2.7869 GHz at tt / ss_cold / ff_hot,
+against 2.236 / 2.137 / 2.341 and 2.66 / 2.537 / 2.787 from the four 4 ps runs of the CI run of
+210f6e8.
