@@ -259,7 +259,7 @@ Third review: the band-select plan (R23-R28)
 The third review's findings on the plan of the band-select search, built in this tree (issue of the
 band-select search). R29-R45 (the model held to the transistors, the drawn core's margins, the
 held-out runs, the files) are the next work and are not in this table yet. Figures marked *CI* come
-from the CI run named in the README's Results (``@CI@``); the logic bench's and the flow's from the
+from the CI run named in the README's Results (893c72a, whose sign-off had not finished at the session's end; runs named where they differ); the logic bench's and the flow's from the
 same run.
 
 .. list-table::
@@ -280,7 +280,8 @@ same run.
      - logic bench (``models/tb_bandsel.sv``, case ``locked_gaps``: IF off 2 and 20 us, RF under the
        detector's threshold, carrier off and back), on the RTL and on the routed gate netlist; row
        ``logic_bench``; the search bench's ``band_ok`` (the band bit over the locked span)
-     - @R23@
+     - logic bench: the band never moves; LOCK falls after 12-20 CLK and recovers (CI run of
+       893c72a: failures 0 on the RTL and the gate netlist); search at tt: band_ok 1 (signoff sim)
    * - R24
      - the wrong band's two beats (S and S + 40 MHz) beat at exactly 40 MHz and read as locked
      - critical: false LOCK on the wrong band
@@ -289,7 +290,9 @@ same run.
        response and the detector's low-pass and comparator (``models/cicsom.sv``)
      - bench ``ifdet`` (two tones S = 150 and 250 MHz, 10 dB apart, 1-60 mV, at every corner): row
        ``ifdet_twotone``; the search bench at every corner, started on the wrong band
-     - @R24@
+     - ifdet: no edge from the two tones at any corner and level (schematic, signoff sim of bench
+       ifdet); search at tt from the wrong band: band_ok 1. The model can still read the two beats
+       as 40 MHz at its threshold (doc/notes 85; ``signoff/pending``, ``model_detector``)
    * - R25
      - a VTUNE from a typical table misses the channel at the die's corner: the search alternates
        for ever
@@ -308,7 +311,8 @@ same run.
        windows; 4-CLK settle
      - logic bench (LOCK at CLK edge 40 on the right band, 54 from the wrong one, against 58); bench
        ``search`` at every corner: row ``search_time``
-     - @R26@
+     - logic bench: 54 CLK (3.4 us) from the wrong band; search at tt: 3.376 us from EN to LOCK
+       (signoff sim); the corners in the CI run
    * - R27
      - "stopped CLK: LOCK low" cannot be built
      - minor: an untestable promise
@@ -429,4 +433,5 @@ judged through the ``channel_*`` rows; the band bit's inverter, which is open-lo
        neither band locking it alternates for as long as EN is high
      - logic bench (``models/tb_bandsel.sv``) on the RTL and the gate netlist; bench ``search`` at
        every corner (rows ``search_time``, ``search_band``, ``search_lock``, ``search_receive``)
-     - @LOOPSEARCH@
+     - logic bench failures 0 (RTL and gates, CI run of 893c72a); search at tt: LOCK 3.376 us after
+       EN, held (signoff sim)

@@ -38,7 +38,108 @@ raises LOCK; with AUTO low the band bit follows BAND and LOCK still reports.
 | cicsom_coil | spice/cicsom_coil.spice | lumped coil model of the specification (two 0.625 nH halves, k = 0.6, Q = 10) |
 | cicsom | spice/cicsom.spice | the macro: VDD VSS RFIN IBIAS VTUNE EN BAND AUTO CLK IFOUT LOMON LOCK |
 
-@RESULTS@
+## Results
+
+Runs behind the table (2026-12-22, this machine, 8 cores):
+- **CI run of commit 893c72a**: `.ci/run` in a clean clone with an empty HOME and a read-only copy
+  of the shared folder beside it. The tests passed (409 tcltest cases, none listed as a miss; the
+  model's bench 111 checks), the flow ran (`make flow`), and `signoff run` on signoff/cicsom.toml
+  was still running when the session ended, so that run has **no verdict**. Its tuning rows failed
+  there (the bench then ran at 4 ps and stopped at the first CLK edge, doc/notes 78); the bench
+  now runs at 8 ps (commit 3f101f7), and its rows below come from `signoff sim signoff/cicsom.toml
+  tuning` on that commit at every corner. The rows it had not reached are left blank below.
+- **The detector's and the boundary's block benches**: `signoff sim` of bench ifdet and bsdrv on a
+  scratch configuration with the same cells and decks (schematic).
+- **The search at tt** (before the detector's last change, doc/notes 80-84): `signoff sim` of bench
+  search: EN to LOCK 3.376 us, band_ok 1, lock_flag 1, conversion gain 5.424 dB (receive's 5.407 dB
+  in the CI run above: the detector moves the gain by under 0.05 dB).
+
+The commit submitted is judged by the CI that follows it; its sign-off line (SIGNOFF OPEN, with every
+failure on signoff/pending, or SIGNOFF PASS) is the verdict, not this table. Every whole-macro figure
+is simulated with the core **extracted** from its layout (C only, fingers merged), the other blocks
+(the detector and the boundary among them) as **schematics** with estimated wire loads, and the
+band-select logic acting in Icarus through d_cosim; block benches (inbuf, ifamp, lomon, reenable,
+noise, ifdet, bsdrv) are schematic; model rows come from the Adler model with its parameters from
+block runs at that corner; logic and flow rows from the logic bench (RTL and the routed gate
+netlist) and the OpenROAD flow (routed, OpenSTA at the slow and fast Liberty corners, 5 % derate).
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R
+and C); six fixed-seed mismatch samples at tt.
+
+| row | limit | unit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| tune_low | <= 2.4 | GHz | 2.236 | 2.139 | 2.342 | signoff sim tuning at 3f101f7, core extracted |
+| tune_high | >= 2.48 | GHz | 2.66 | 2.537 | 2.787 | signoff sim tuning at 3f101f7, core extracted |
+| tune_gap | <= 0 | MHz | 0 | 0 | 0 | signoff sim tuning at 3f101f7, core extracted |
+| lock_time | <= 2000 | ns | 101.8 | 69.44 | 51.9 | CI run of 893c72a |
+| conv_gain | >= -25 | dB | 5.406 | 6.689 | 0.67 | CI run of 893c72a |
+| conv_flat | <= 3 | dB | 0.48 | 0.236 | 0.095 | CI run of 893c72a |
+| ripple_rej | >= 26 | dB | 43.58 | 44.85 | 45.23 | CI run of 893c72a |
+| startup | <= 1000 | ns | 102 | 121.1 | 83.43 | CI run of 893c72a |
+| power | <= 25 | mW | 14.72 |  |  | CI run of 893c72a |
+| receive_tt | >= -25 | dB | 5.407 |  |  | CI run of 893c72a |
+| receive | >= -25 | dB | 5.407 | 6.926 | 0.672 | CI run of 893c72a |
+| conv_gain_mm | >= -25 | dB | 5.166 to 5.803 (6 samples) |  |  | CI run of 893c72a |
+| ripple_mm | >= 26 | dB | 37.32 to 44.4 (6 samples) |  |  | CI run of 893c72a |
+| model_phase | <= 10 | deg |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| lock_weak (stretch) | <= 2000 | ns | 205.7 | 200.3 | 131.8 | CI run of 893c72a |
+| fm_sidebands (stretch) | <= -30 | dBc |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| search_receive | >= -25 | dB |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| logic_bench | <= 0 |  | 0 |  |  | CI run of 893c72a |
+| logic_reset | <= 0 |  | 0 |  |  | CI run of 893c72a |
+| flow_route | <= 0 |  | 0 |  |  | CI run of 893c72a |
+| flow_slack_slow | >= 0 | ns | 0.4732 |  |  | CI run of 893c72a |
+| flow_slack_fast | >= 0 | ns | 0.1196 |  |  | CI run of 893c72a |
+| noise_figure (stretch) |  | dB | 9.725 | 8.475 | 10.21 | CI run of 893c72a |
+| inbuf_gm | >= 20 | mS | 25.3 | 25.9 | 27.28 | CI run of 893c72a |
+| inbuf_match | <= -10 | dB | -17.34 | -16.53 | -17.31 | CI run of 893c72a |
+| ifamp_supply | <= -46 | dB | -46.72 | -43.32 | -47.35 | CI run of 893c72a |
+| ifamp_highpass | >= 20 | dB | 24.38 | 22.19 | 26.92 | CI run of 893c72a |
+| ifamp_gain | >= 0, <= 12 | dB | 5.006 | 6.713 | 2.379 | CI run of 893c72a |
+| ifamp_dc_mm | >= 0.3, <= 0.8 | V | 0.4712 to 0.5273 (6 samples) |  |  | CI run of 893c72a |
+| ifamp_saturated | >= 0 | mV | 316.5 | 192.1 | 188.6 | CI run of 893c72a |
+| ifamp_settle | <= 900 | ns | 450 | 475 | 425 | CI run of 893c72a |
+| lomon_gain | >= -10 | dB | -4.428 | -3.825 | -4.146 | CI run of 893c72a |
+| pushing | <= 20 | MHz/V |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| lock_step | >= 1 |  | 1 | 1 | 1 | CI run of 893c72a |
+| channel_lock | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
+| channel_lockweak | >= 2.43, <= 2.45 | GHz |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| channel_convert | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
+| channel_convert_mm | >= 2.43, <= 2.45 | GHz | 2.437 to 2.441 (6 samples) |  |  | CI run of 893c72a |
+| channel_ripple | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
+| channel_ripple_mm | >= 2.43, <= 2.45 | GHz | 2.44 to 2.442 (6 samples) |  |  | CI run of 893c72a |
+| channel_receive | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
+| tune_low_margin | <= 2.375 | GHz | 2.236 | 2.139 | 2.342 | signoff sim tuning at 3f101f7, core extracted |
+| tune_high_margin | >= 2.505 | GHz | 2.66 | 2.537 | 2.787 | signoff sim tuning at 3f101f7, core extracted |
+| search_time | <= 5 | us |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| search_band | >= 1 |  |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| search_lock | >= 1 |  |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| channel_search | >= 2.43, <= 2.45 | GHz |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| ifdet_1m5 | >= 39, <= 41 | /us | 40 | 40 | 40 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| ifdet_50m | >= 39, <= 41 | /us | 40 | 40 | 40 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| ifdet_quiet | <= 0 | /us | 0 | 0 | 0 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| ifdet_residue | <= 0 | /us | 0 | 0 | 0 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| ifdet_twotone | <= 18 | per 0.5 us | 0 | 0 | 0 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| ifdet_current | <= 300 | uA | 133.9 | 44.52 | 244.5 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| bsdrv_edges | <= 0.5 | ns | 0.2263 | 0.3312 | 0.1859 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| bsdrv_static | <= 1 | uA | 0.002861 | 0.002851 | 0.3448 | schematic block bench, signoff sim (scratch configuration), same circuit |
+| reenable_settle | <= 900 | ns |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| reenable_window | >= 350 | ns |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| ifamp_feedback | <= 5 | % | 0 | 0 | 0 | CI run of 893c72a |
+| off_current | <= 20 | uA |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| model_lock_range | >= 5 | MHz |  |  |  | not reached by the CI run of 893c72a before the session ended |
+
+`signoff` is the sign-off tool this project needs: it runs the benches at every corner and with
+mismatch, judges every figure against the locked limits (signoff/cicsom.limits.toml), and for the
+drawn core (signoff/core.toml) runs DRC, LVS and the extraction. Its last line is the verdict, and
+only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
+signoff/pending, which CI prints.
+
+Open (signoff/pending): pushing and ifamp_supply (ss_cold) miss the project's own budgets, as
+before; the stretch row fm_sidebands; the model's dense tuning table and its f_free row (R28) and
+the model's detector thresholds from the detector's bench; CI's transient (the search adds about
+5.5 us a corner, and the detector, the boundary and the logic's bridges raise every whole-macro
+microsecond's cost by about two thirds: a 400 ns tt run took 36.5 s without them and 61 s with
+them, four runs side by side).
 
 ## Use
 
@@ -55,12 +156,6 @@ OpenSTA):
                   # (make test), the core drawn and extracted, the logic compiled and taken through
                   # the OpenROAD flow (make flow), then `signoff run` on every configuration in
                   # signoff/ and the transient's cost
-
-`signoff` is the sign-off tool this project needs: it runs the benches at every corner and with
-mismatch, judges every figure against the locked limits (signoff/cicsom.limits.toml), and for the
-drawn core (signoff/core.toml) runs DRC, LVS and the extraction. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
-open items, signoff/pending, which CI prints. CI is `.ci/run`.
 
 Outside CI: `make layout` (the core alone, into build/layout/), `make layout-png`
 (doc/core_layout.png from it), `make crossings` (each block's shortest bench and the tuning bench

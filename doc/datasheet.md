@@ -89,7 +89,13 @@ and bench search on the whole circuit):
 - CLK stopped: the band and LOCK hold. The window that spans the stop is judged on what it counted;
   LOCK is valid again after that window and two whole windows (at most 24 CLK after CLK resumes).
 
-@SEARCHFIG@
+**Figures.** Logic bench (models/tb_bandsel.sv around the model, CI run of 893c72a): 75 checks on
+the RTL and 75 on the routed gate netlist, failures 0, reset_unknowns 0; LOCK at CLK edge 40 on the
+right band and 54 from the wrong one. Search in the whole circuit (bench search, extracted core,
+`signoff sim` at tt, the detector before its last change): EN to LOCK 3.376 us, the band bit on the
+channel's band (band_ok 1), LOCK held (lock_flag 1), conversion gain 5.424 dB. The CI run of
+893c72a had not finished its search runs at the three corners when the session ended; the locked
+row search_receive and the project's rows search_time, search_band and search_lock hold them.
 
 **Known limitation.** An unlocked core whose free-running frequency lies 40 +- 2 MHz from the
 carrier (VTUNE mis-set by that much) puts the carrier's own beat at 40 MHz, and the detector
@@ -99,10 +105,10 @@ from it.
 
 **The logic's supply.** The logic is event-driven in the analog runs, so its supply current is not
 in them. From the flow's power report (OpenSTA, routed design with its parasitics, CLK at 16 MHz and
-the detector's edges at 40 MHz): @LOGICPOWER@. Through the benches' 0.1 ohm rail that mean current is
+the detector's edges at 40 MHz): mean supply current 44.2 uA at typical, 37.6 uA at the slow corner and 50.9 uA at the fast one (`make flow` at 893c72a; cells 191, 2,481 um2). Through the benches' 0.1 ohm rail that mean current is
 a few microvolts, three orders under the 10 mV ripple condition; the report gives no peak current,
 and none is estimated here. With EN low the logic's clocks stop and only its leakage remains:
-@LOGICLEAK@ at the fast Liberty corner (ff, 100 C, 1.95 V), to be added to the macro's off current
+1.69 uA at the fast Liberty corner (ff, 100 C, 1.95 V), to be added to the macro's off current
 in the table (whose transistor figure, bench offcurrent, has the logic as events only).
 
 
@@ -310,7 +316,9 @@ condition):
 ## Not met
 
 signoff/pending lists every open item with its reason and figure. In short: the project's own
-budgets for supply pushing (40.8-51.3 MHz/V against 20, extracted) and the IF amplifier's own
-supply rejection at ss_cold (-43.3 dB against -46, schematic) miss, while the specified ripple row
-they serve is met; the stretch row fm_sidebands misses (-28.0 to -28.4 dBc against -30, model);
-all three from the table's run (CI of 210f6e8). The band-select logic is not built.
+budgets for supply pushing (40.8-51.3 MHz/V against 20, extracted, CI run of 210f6e8) and the IF
+amplifier's own supply rejection at ss_cold (-43.3 dB against -46, schematic) miss, while the
+specified ripple row they serve is met; the stretch row fm_sidebands misses (-28.0 to -28.4 dBc
+against -30, model); the model's dense tuning table and its f_free row (design-review finding R28)
+and the model's detector thresholds from the detector's bench are not built; CI's transient is over
+the plan's budget.

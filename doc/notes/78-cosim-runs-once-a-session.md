@@ -39,3 +39,8 @@ At 8 ps (`signoff sim signoff/cicsom.toml tuning`, every corner, the tree of thi
 2.2365 / 2.1386 / 2.3417 GHz and f_max 2.6596 / 2.5368 / 2.7869 GHz at tt / ss_cold / ff_hot,
 against 2.236 / 2.137 / 2.341 and 2.66 / 2.537 / 2.787 from the four 4 ps runs of the CI run of
 210f6e8.
+
+**Cost.** The search run's deck at tt cut to 400 ns with the carrier and RF on (plain ngspice, four
+variants side by side on this machine): 36.5 s with neither the detector, the boundary nor the
+bridges and d_cosim; 48.9 s with the boundary and bridges (the logic a buffer); 61.0 s with all of
+them. Every run kept its 8 ps grid (50,090 points); `.option bypass`, KLU and xtrtol gave nothing.
