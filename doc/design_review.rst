@@ -281,7 +281,7 @@ same run.
        detector's threshold, carrier off and back), on the RTL and on the routed gate netlist; row
        ``logic_bench``; the search bench's ``band_ok`` (the band bit over the locked span)
      - logic bench: the band never moves; LOCK falls after 12-20 CLK and recovers (CI run of
-       893c72a: failures 0 on the RTL and the gate netlist); search at tt: band_ok 1 (signoff sim)
+       893c72a: failures 0 on the RTL and the gate netlist); search at every corner: band_ok 1 (CI run of 893c72a)
    * - R24
      - the wrong band's two beats (S and S + 40 MHz) beat at exactly 40 MHz and read as locked
      - critical: false LOCK on the wrong band
@@ -291,7 +291,7 @@ same run.
      - bench ``ifdet`` (two tones S = 150 and 250 MHz, 10 dB apart, 1-60 mV, at every corner): row
        ``ifdet_twotone``; the search bench at every corner, started on the wrong band
      - ifdet: no edge from the two tones at any corner and level (schematic, signoff sim of bench
-       ifdet); search at tt from the wrong band: band_ok 1. The model can still read the two beats
+       ifdet); search from the wrong band at every corner: band_ok 1 (CI run of 893c72a). The model can still read the two beats
        as 40 MHz at its threshold (doc/notes 85; ``signoff/pending``, ``model_detector``)
    * - R25
      - a VTUNE from a typical table misses the channel at the die's corner: the search alternates
@@ -311,8 +311,8 @@ same run.
        windows; 4-CLK settle
      - logic bench (LOCK at CLK edge 40 on the right band, 54 from the wrong one, against 58); bench
        ``search`` at every corner: row ``search_time``
-     - logic bench: 54 CLK (3.4 us) from the wrong band; search at tt: 3.376 us from EN to LOCK
-       (signoff sim); the corners in the CI run
+     - logic bench: 54 CLK (3.4 us) from the wrong band; search: 3.376 / 3.351 / 3.376 us from EN to
+       LOCK (CI run of 893c72a)
    * - R27
      - "stopped CLK: LOCK low" cannot be built
      - minor: an untestable promise
@@ -433,5 +433,5 @@ judged through the ``channel_*`` rows; the band bit's inverter, which is open-lo
        neither band locking it alternates for as long as EN is high
      - logic bench (``models/tb_bandsel.sv``) on the RTL and the gate netlist; bench ``search`` at
        every corner (rows ``search_time``, ``search_band``, ``search_lock``, ``search_receive``)
-     - logic bench failures 0 (RTL and gates, CI run of 893c72a); search at tt: LOCK 3.376 us after
-       EN, held (signoff sim)
+     - logic bench failures 0 (RTL and gates, CI run of 893c72a); search: LOCK 3.35-3.38 us after EN
+       at every corner, held (CI run of 893c72a)

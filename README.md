@@ -50,9 +50,9 @@ Runs behind the table (2026-12-22, this machine, 8 cores):
   tuning` on that commit at every corner. The rows it had not reached are left blank below.
 - **The detector's and the boundary's block benches**: `signoff sim` of bench ifdet and bsdrv on a
   scratch configuration with the same cells and decks (schematic).
-- **The search at tt** (before the detector's last change, doc/notes 80-84): `signoff sim` of bench
-  search: EN to LOCK 3.376 us, band_ok 1, lock_flag 1, conversion gain 5.424 dB (receive's 5.407 dB
-  in the CI run above: the detector moves the gain by under 0.05 dB).
+- The search rows come from the CI run of 893c72a (every corner, started on the wrong band): EN to
+  LOCK 3.35-3.38 us, the band held on the channel's band, LOCK held, conversion gain within 0.01 dB
+  of receive's in the same run (5.411 / 6.925 / 0.676 dB against 5.407 / 6.926 / 0.672).
 
 The commit submitted is judged by the CI that follows it; its sign-off line (SIGNOFF OPEN, with every
 failure on signoff/pending, or SIGNOFF PASS) is the verdict, not this table. Every whole-macro figure
@@ -83,7 +83,7 @@ and C); six fixed-seed mismatch samples at tt.
 | model_phase | <= 10 | deg |  |  |  | not reached by the CI run of 893c72a before the session ended |
 | lock_weak (stretch) | <= 2000 | ns | 205.7 | 200.3 | 131.8 | CI run of 893c72a |
 | fm_sidebands (stretch) | <= -30 | dBc |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| search_receive | >= -25 | dB |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| search_receive | >= -25 | dB | 5.411 | 6.925 | 0.676 | CI run of 893c72a |
 | logic_bench | <= 0 |  | 0 |  |  | CI run of 893c72a |
 | logic_reset | <= 0 |  | 0 |  |  | CI run of 893c72a |
 | flow_route | <= 0 |  | 0 |  |  | CI run of 893c72a |
@@ -110,9 +110,9 @@ and C); six fixed-seed mismatch samples at tt.
 | channel_receive | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
 | tune_low_margin | <= 2.375 | GHz | 2.236 | 2.139 | 2.342 | signoff sim tuning at 3f101f7, core extracted |
 | tune_high_margin | >= 2.505 | GHz | 2.66 | 2.537 | 2.787 | signoff sim tuning at 3f101f7, core extracted |
-| search_time | <= 5 | us |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| search_band | >= 1 |  |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| search_lock | >= 1 |  |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| search_time | <= 5 | us | 3.376 | 3.351 | 3.376 | CI run of 893c72a |
+| search_band | >= 1 |  | 1 | 1 | 1 | CI run of 893c72a |
+| search_lock | >= 1 |  | 1 | 1 | 1 | CI run of 893c72a |
 | channel_search | >= 2.43, <= 2.45 | GHz |  |  |  | not reached by the CI run of 893c72a before the session ended |
 | ifdet_1m5 | >= 39, <= 41 | /us | 40 | 40 | 40 | schematic block bench, signoff sim (scratch configuration), same circuit |
 | ifdet_50m | >= 39, <= 41 | /us | 40 | 40 | 40 | schematic block bench, signoff sim (scratch configuration), same circuit |

@@ -91,11 +91,10 @@ and bench search on the whole circuit):
 
 **Figures.** Logic bench (models/tb_bandsel.sv around the model, CI run of 893c72a): 75 checks on
 the RTL and 75 on the routed gate netlist, failures 0, reset_unknowns 0; LOCK at CLK edge 40 on the
-right band and 54 from the wrong one. Search in the whole circuit (bench search, extracted core,
-`signoff sim` at tt, the detector before its last change): EN to LOCK 3.376 us, the band bit on the
-channel's band (band_ok 1), LOCK held (lock_flag 1), conversion gain 5.424 dB. The CI run of
-893c72a had not finished its search runs at the three corners when the session ended; the locked
-row search_receive and the project's rows search_time, search_band and search_lock hold them.
+right band and 54 from the wrong one. Search in the whole circuit (bench search, extracted core, CI run of
+893c72a, started on the wrong band): EN to LOCK 3.376 / 3.351 / 3.376 us at tt / ss_cold / ff_hot,
+the band bit on the channel's band and LOCK held to the end at each, conversion gain 5.411 / 6.925 /
+0.676 dB (rows search_time, search_band, search_lock, search_receive).
 
 **Known limitation.** An unlocked core whose free-running frequency lies 40 +- 2 MHz from the
 carrier (VTUNE mis-set by that much) puts the carrier's own beat at 40 MHz, and the detector
