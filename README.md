@@ -80,9 +80,9 @@ and C); six fixed-seed mismatch samples at tt.
 | receive | >= -25 | dB | 5.407 | 6.926 | 0.672 | CI run of 893c72a |
 | conv_gain_mm | >= -25 | dB | 5.166 to 5.803 (6 samples) |  |  | CI run of 893c72a |
 | ripple_mm | >= 26 | dB | 37.32 to 44.4 (6 samples) |  |  | CI run of 893c72a |
-| model_phase | <= 10 | deg |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| model_phase | <= 10 | deg | 0.3196 |  |  | model, signoff sim model at 4cbe6fc (tt only; the CI run of 893c72a failed this bench, its cell list lacked the detector, fixed in 4cbe6fc) |
 | lock_weak (stretch) | <= 2000 | ns | 205.7 | 200.3 | 131.8 | CI run of 893c72a |
-| fm_sidebands (stretch) | <= -30 | dBc |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| fm_sidebands (stretch) | <= -30 | dBc | -28.24 |  |  | model, signoff sim model at 4cbe6fc (tt only; the CI run of 893c72a failed this bench, its cell list lacked the detector, fixed in 4cbe6fc) |
 | search_receive | >= -25 | dB | 5.411 | 6.925 | 0.676 | CI run of 893c72a |
 | logic_bench | <= 0 |  | 0 |  |  | CI run of 893c72a |
 | logic_reset | <= 0 |  | 0 |  |  | CI run of 893c72a |
@@ -126,7 +126,7 @@ and C); six fixed-seed mismatch samples at tt.
 | reenable_window | >= 350 | ns |  |  |  | not reached by the CI run of 893c72a before the session ended |
 | ifamp_feedback | <= 5 | % | 0 | 0 | 0 | CI run of 893c72a |
 | off_current | <= 20 | uA |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| model_lock_range | >= 5 | MHz |  |  |  | not reached by the CI run of 893c72a before the session ended |
+| model_lock_range | >= 5 | MHz | 8.218 |  |  | model, signoff sim model at 4cbe6fc (tt only; the CI run of 893c72a failed this bench, its cell list lacked the detector, fixed in 4cbe6fc) |
 
 `signoff` is the sign-off tool this project needs: it runs the benches at every corner and with
 mismatch, judges every figure against the locked limits (signoff/cicsom.limits.toml), and for the
