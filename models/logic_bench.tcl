@@ -2,7 +2,10 @@
 # bench around the model (models/tb_bandsel.sv with models/cicsom.sv, Icarus) and its reset test,
 # on the RTL (rtl/, the sources RTL_SRCS of rtl/rtl.mk) and on the flow's gate netlist of
 # cicsom_bandsel with the kit's cell models (FUNCTIONAL, UNIT_DELAY #1, as their headers say).
-#   tclsh models/logic_bench.tcl        (from the project's root, as signoff and make logic-test start it)
+#   tclsh models/logic_bench.tcl          (from the project's root, as signoff starts it: figures only)
+#   tclsh models/logic_bench.tcl -check   (make logic-test: as above, then exits 1 when a check
+#                                          failed or an output was unknown, so that a test or a
+#                                          planted fault's command fails with it)
 # Writes under $SIGNOFF_DIR when set, else build/logic/. The gate netlist is $LOGIC_NETLIST when
 # set, else build/flow/cicsom_bandsel.v (the flow's); the parameter file is
 # tests/cases/logic_params_tt.txt.
@@ -12,6 +15,11 @@
 # (a compile error, a crash, a run without its closing line) or the gate netlist is missing.
 
 set root [pwd]
+if {$argv ni {{} -check}} {
+    puts "logic bench: unknown arguments '$argv' (none, or -check)"
+    exit 1
+}
+set check [expr {$argv eq "-check"}]
 set dir [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne "" ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
 file mkdir $dir
 set params [file join $root tests cases logic_params_tt.txt]
@@ -118,3 +126,7 @@ lassign [run_part gates $vvp] f_gates u_gates
 
 puts "failures = [expr {$f_rtl + $f_gates}]"
 puts "reset_unknowns = [expr {$u_rtl + $u_gates}]"
+if {$check && ($f_rtl + $f_gates + $u_rtl + $u_gates) > 0} {
+    puts "logic bench: FAILED ([expr {$f_rtl + $f_gates}] failed checks, [expr {$u_rtl + $u_gates}] unknown outputs)"
+    exit 1
+}

@@ -2,8 +2,9 @@
 # (run from the top of the tree).
 #   make logic-test         the logic's self-checking bench around the model and the reset test
 #                           (models/logic_bench.tcl): on the RTL, then on the flow's gate netlist
-#                           $(LOGIC_NETLIST); fails when that netlist is missing. Prints
-#                           failures = N and reset_unknowns = N; writes under build/logic/.
+#                           $(LOGIC_NETLIST); fails when that netlist is missing, and when a
+#                           check fails or an output is unknown (-check). Prints failures = N
+#                           and reset_unknowns = N; writes under build/logic/.
 #   make logic-dev-netlist  a gate netlist of the RTL by Yosys alone (no place and route) into
 #                           build/logic-dev/, for trying the gate-level path before the flow's:
 #                           make logic-test LOGIC_NETLIST=build/logic-dev/cicsom_bandsel.v
@@ -19,7 +20,7 @@ LOGIC_LIB     := $${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky
 .PHONY: logic-test logic-dev-netlist
 
 logic-test:
-	LOGIC_NETLIST=$(LOGIC_NETLIST) tclsh models/logic_bench.tcl
+	LOGIC_NETLIST=$(LOGIC_NETLIST) tclsh models/logic_bench.tcl -check
 
 logic-dev-netlist: $(LOGIC_DEV)/cicsom_bandsel.v
 
