@@ -31,9 +31,10 @@ check: test layout logic-cosim flow signoff
 # Every configuration in signoff/ (not the locked limits it includes, nor scratch dev_*.toml).
 CONFIGS = $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
+# Every configuration runs even when one before it fails; the target fails at the end if any did.
 signoff: layout logic-cosim flow
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; \
-	  tclsh tools/sim_cost.tcl build/signoff/$$(basename $$c .toml); done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || rc=1; \
+	  tclsh tools/sim_cost.tcl build/signoff/$$(basename $$c .toml) || rc=1; done; exit $$rc
 
 # The drawn core: build/layout/cicsom_core.gds from layout/core.tcl, Magic in batch mode drawing
 # from the kit's device generators (prints the core's size); signoff/core.toml judges it. Then

@@ -10,18 +10,21 @@
 *                    integrator shift is common to this window and the injected run)
 *   ch_ok            1 when a channel was found within ch_tol, else 0 (the deck prints it)
 * Search: the frequency is measured over the last 40 ns (about 100 cycles) of the start (260 ns from
-* t = 0) and of each 150 ns segment after it (a VTUNE step settles with a time constant of about
-* 40 ns, the gates' bias RC and the tune level's: 110 ns leaves under 2 % of the step);
+* t = 0) and of each 110 ns segment after it (a VTUNE step settles with a time constant of about
+* 25-35 ns, the gates' bias RC and the tune level's: 70-110 ns after a step under 1 % of it is left
+* at every corner, in the search bench's free-running records of the CI run of 893c72a; doc/notes 95);
 * VTUNE moves by a secant step on the measured curve (the first step on an assumed slope of
 * 400 MHz/V), limited to +-0.5 V and to 0-1.8 V. A frequency within ch_tol ends the search only if
 * the step before it was under 50 mV (or it is the first measurement): after a larger step or a
-* band switch the 2 % still settling can be several MHz on the steep part of the curve (at ss_cold,
+* band switch the part still settling can be several MHz on the steep part of the curve (at ss_cold,
 * 5.7 MHz in the first version), so one more, small, step is taken. BAND 0 first, at VTUNE ch_v0;
 * a first frequency more than 60 MHz above the channel is out of band 0's reach below that VTUNE at
 * every corner, so BAND goes to 1 at once. When a band cannot reach the channel (VTUNE at its end and the frequency
 * still on the wrong side), BAND switches with a 0.5 ns edge (the deck's BAND source is a pulse that
 * alter re-times) and VTUNE restarts at ch_v0. At most 6 segments; the measure window then follows
-* the last change by 200 ns (0.7 % of the step left) and lasts 100 ns (about 240 cycles).
+* the last change by 130 ns (under 1 % of a step under 50 mV left, 0.2 MHz or less) and lasts 64 ns
+* (140 cycles; at least 2.19 GHz fits). The start, the segments and this window were 260, 150 and
+* 200 + 100 ns before CI's time was cut (doc/notes 95).
 * It needs v(enx) saved (EN's source, whose high level is the supply value) and the frame's VBD
 * pulse source for BAND.
 let ch_ft = 2.44e9
@@ -140,24 +143,24 @@ while ch_done = 0
     end
   end
   if ch_done = 0
-    let ch_t = ch_t + 150n
+    let ch_t = ch_t + 110n
     delete all
     stop when time > $&ch_t
     resume
   end
 end
-* The measure window: 200 ns after the last change, 100 ns long.
-let t_free0 = ch_tl + 200n
+* The measure window: 130 ns after the last change, 64 ns long.
+let t_free0 = ch_tl + 130n
 if t_free0 < ch_t
   let t_free0 = ch_t
 end
-let t_free1 = t_free0 + 100n
+let t_free1 = t_free0 + 64n
 delete all
 stop when time > $&t_free1
 resume
 let vd = v(xdut.tp) - v(xdut.tn)
 meas tran chf1 when vd=0 rise=1 from=$&t_free0
-meas tran chf2 when vd=0 rise=231 from=$&t_free0
-let ffree = 230/(chf2 - chf1)
+meas tran chf2 when vd=0 rise=141 from=$&t_free0
+let ffree = 140/(chf2 - chf1)
 let ch_vtv = ch_vt
 echo "channel: band $&ch_band vtune $&ch_vtv V, found $&ch_ok after $&ch_n steps, f_free $&ffree Hz over $&t_free0 .. $&t_free1 s"

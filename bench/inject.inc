@@ -1,9 +1,9 @@
 * Injection run shared by the lock and lockweak benches (they set pdbm and dfhz first).
 * One run of the whole macro from EN (20 ns): free-running, it finds its channel (bench/channel.inc:
-* BAND and VTUNE for 2.44 GHz +- 3 MHz, then the free-running frequency over a settled 100 ns
+* BAND and VTUNE for 2.44 GHz +- 3 MHz, then the free-running frequency over a settled 64 ns
 * window) and switches the carrier on at the window's end (t_car) at f_free + dfhz. Once lock is
 * confirmed over 1 us (at most 3 us after the carrier; design-review finding R6) the carrier goes
-* off; the core runs free again for 200 ns, its frequency is measured over the next 100 ns, and at
+* off; the core runs free again for 130 ns, its frequency is measured over the next 64 ns, and at
 * that window's end (t_car_m) the carrier comes back at that frequency - dfhz, with its phase origin
 * at its new start, until lock is confirmed again. meas/post_lock.tcl measures lock time and phase
 * of each side from the waveforms written here (inj_p.txt to the end of the + side, inj_m.txt the
@@ -77,18 +77,18 @@ while side < 2
   end
   if side = 0
     wrdata inj_p.txt vd
-    * the carrier off, the core free again: 200 ns to settle, 100 ns to measure
+    * the carrier off, the core free again: 130 ns to settle, 64 ns to measure (as bench/channel.inc)
     let toff = tnext - 100n
     alter vac dc = 0
-    let tfm0 = toff + 200n
-    let tfm1 = tfm0 + 100n
+    let tfm0 = toff + 130n
+    let tfm1 = tfm0 + 64n
     delete all
     stop when time > $&tfm1
     resume
     let vd = v(xdut.tp) - v(xdut.tn)
     meas tran tm1 when vd=0 rise=1 from=$&tfm0
-    meas tran tm2 when vd=0 rise=231 from=$&tfm0
-    let ffree_m = 230/(tm2 - tm1)
+    meas tran tm2 when vd=0 rise=141 from=$&tfm0
+    let ffree_m = 140/(tm2 - tm1)
     let tcar = tfm1
   else
     wrdata inj_m.txt vd

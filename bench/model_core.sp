@@ -2,10 +2,10 @@ cicsom model: the core with its coil and loads, injected by a bench current into
 * Run by models/model_bench.tcl after $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a .control block that
 * sets icar and irf (A): the carrier current g_inj*V_c at -30 dBm and the RF current
 * g_inj_rf*V_rf at -40 dBm, from the input buffer's AC run (bench/model_inbuf.sp).
-* The macro of the frame (bench/cicsom_frame.inc) with its RF source quiet: the input buffer is
-* biased and loads TP as in the macro, but injects nothing; the injection is a bench current into
-* TP (design-review finding R8: k_core is the core's lock range per ampere into one side, its
-* loaded Q included). One run from EN (20 ns):
+* The macro's analog blocks in the frame's sources and loads (bench/frame_ports.inc) with its RF
+* source quiet: the input buffer is biased and loads TP as in the macro, but injects nothing; the
+* injection is a bench current into TP (design-review finding R8: k_core is the core's lock range
+* per ampere into one side, its loaded Q included). One run from EN (20 ns):
 *  1. the channel (bench/channel.inc), the free-running frequency and peak swing there;
 *  2. the bench carrier at f_free + 2 MHz, then at f_free - 2 MHz (each from a new phase origin),
 *     with the RF current 40 MHz above it; each settled and measured (bench/model_settle.inc):
@@ -16,9 +16,27 @@ cicsom model: the core with its coil and loads, injected by a bench current into
 *     150 ns each, the frequency over each segment's last 40 ns (as bench/core_push.sp).
 * Prints lines for models/model_bench.tcl: "iq ..." (model_settle.inc), "push DV DF" (DF: the
 * frequency less f_free), "table BAND VT F".
-* Step pinned at 8 ps, as in every whole-macro bench (doc/notes 16).
+* Step pinned at 8 ps, as in every whole-macro bench (doc/notes 16), so that the f_free it measures
+* carries the same integrator shift as the macro run's.
 .param vtune=0.8 band=0 auto=0 ten=20n vrip=0 trip=0 tcar=0 fif=40meg
-.include bench/cicsom_frame.inc
+* The macro's analog blocks as spice/cicsom.spice wires them, without the lock detector, the logic's
+* boundary and the logic (doc/notes 95): this run injects by a bench current and measures the
+* core, whose band switch's gate BAND drives here through the frame's 100 ohm (the boundary's
+* driver holds it at a rail in the macro). The detector loads IFOUT only (under 0.1 pF), which
+* this run does not measure; without those three the run costs about 40 % less.
+.subckt cicsom_analog VDD VSS RFIN IBIAS VTUNE EN BAND AUTO CLK IFOUT LOMON LOCK
+XTAIL IBIAS EN VBN VTG VDD VSS cicsom_tail
+XIN RFIN TP VBN VDD VSS cicsom_inbuf
+XTUNE VTUNE EN VBN VTI VBD VDD VSS cicsom_tune
+XCORE TP TN CS VTI VBD BAND VTG VDD VSS cicsom_core
+XCOIL TP TN VDD cicsom_coil
+XIF CS VTG VBN EN IFOUT VDD VSS cicsom_ifamp
+XLO TN LOMON VBN VDD VSS cicsom_lomon
+* CLK and AUTO end at the frame's sources; LOCK rests low
+RLK LOCK VSS 1meg
+.ends cicsom_analog
+.include bench/frame_ports.inc
+XDUT vdd 0 rfin ibias vtune en band auto clk ifout lomon lock cicsom_analog
 * The bench current into TP: carrier and RF, both with the frame's phase origin VTC.
 VIC vic 0 0
 VIR vir 0 0

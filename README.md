@@ -184,8 +184,9 @@ main curves.
 - layout/: core.tcl draws the core in Magic from the kit's generators; merge_fingers.tcl turns
   signoff's extraction into one instance a device (tested in tests/test_merge_fingers.tcl);
   render_png.py draws doc/core_layout.png from the built GDS.
-- bench/: plain ngspice decks. The whole-macro benches include bench/cicsom_frame.inc (the
-  specification's sources and loads); every injecting bench finds its own channel with
+- bench/: plain ngspice decks. The whole-macro benches include bench/cicsom_frame.inc (the macro
+  in the specification's sources and loads, bench/frame_ports.inc, which the model's core run
+  shares around the macro's analog blocks alone); every injecting bench finds its own channel with
   bench/channel.inc; inbuf, lomon, ifamp, reenable and noise are block benches; core_osc is the
   drawn core's; model_*.sp are the model bench's block and macro runs; curve_*.sp and
   lockrange_m*.sp are the outside-CI curves'.
