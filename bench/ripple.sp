@@ -4,8 +4,12 @@ cicsom ripple: 10 mV of 5 MHz supply ripple to the IF output, locked, at the cha
 * free-running frequency over a settled window; at the window's end (tcar) a -30 dBm carrier comes at
 * f_free + 2 MHz, no RF. The supply carries 10 mV at 5 MHz from the start (the chip's logic runs
 * whenever the receiver does). meas/post_ripple.tcl takes the 5 MHz amplitude at IFOUT over
-* [tcar + 250 ns, tcar + 1.25 us] (five ripple periods) and prints the rejection only if the core
-* stayed locked over that window. The pushing row (bench core_push) is taken at the steepest tune.
+* [tw0, tw0 + 1 us] (five ripple periods), tw0 = tcar + 250 ns but not before 1 us after EN, and
+* prints the rejection only if the core stayed locked from tcar to the window's end. The IF
+* amplifier's level steps by about 2 mV when its start window ends (about 0.6 us after EN, row
+* reenable_window) and settles over some 200 ns: a window that held it read 31.8 dB instead of
+* about 44 (seed 4 of the CI run of c76e6cc, whose channel search ended after one step; doc/notes
+* 96). The pushing row (bench core_push) is taken at the steepest tune.
 * Step pinned throughout (the integrator's shift is common to every segment).
 .param vtune=0.8 band=0 auto=0 ten=20n vrip=10m trip=0 tcar=0 fif=40meg
 .include bench/cicsom_frame.inc
@@ -23,6 +27,10 @@ alter vtc dc = $&tcar
 alter vfc dc = $&fcar
 alter vac dc = $&vc1
 let tw0 = tcar + 250n
+* not before 1 us after EN's edge (ten = 20 ns): the IF amplifier's level has settled there
+if tw0 < 1.02u
+  let tw0 = 1.02u
+end
 let tend = tw0 + 1u
 delete all
 stop when time > $&tend

@@ -65,68 +65,73 @@ netlist) and the OpenROAD flow (routed, OpenSTA at the slow and fast Liberty cor
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R
 and C); six fixed-seed mismatch samples at tt.
 
-| row | limit | unit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|---|
-| tune_low | <= 2.4 | GHz | 2.236 | 2.139 | 2.342 | signoff sim tuning at 3f101f7, core extracted |
-| tune_high | >= 2.48 | GHz | 2.66 | 2.537 | 2.787 | signoff sim tuning at 3f101f7, core extracted |
-| tune_gap | <= 0 | MHz | 0 | 0 | 0 | signoff sim tuning at 3f101f7, core extracted |
-| lock_time | <= 2000 | ns | 101.8 | 69.44 | 51.9 | CI run of 893c72a |
-| conv_gain | >= -25 | dB | 5.406 | 6.689 | 0.67 | CI run of 893c72a |
-| conv_flat | <= 3 | dB | 0.48 | 0.236 | 0.095 | CI run of 893c72a |
-| ripple_rej | >= 26 | dB | 43.58 | 44.85 | 45.23 | CI run of 893c72a |
-| startup | <= 1000 | ns | 102 | 121.1 | 83.43 | CI run of 893c72a |
-| power | <= 25 | mW | 14.72 |  |  | CI run of 893c72a |
-| receive_tt | >= -25 | dB | 5.407 |  |  | CI run of 893c72a |
-| receive | >= -25 | dB | 5.407 | 6.926 | 0.672 | CI run of 893c72a |
-| conv_gain_mm | >= -25 | dB | 5.166 to 5.803 (6 samples) |  |  | CI run of 893c72a |
-| ripple_mm | >= 26 | dB | 37.32 to 44.4 (6 samples) |  |  | CI run of 893c72a |
-| model_phase | <= 10 | deg | 0.3196 |  |  | model, signoff sim model at 4cbe6fc (tt only; the CI run of 893c72a failed this bench, its cell list lacked the detector, fixed in 4cbe6fc) |
-| lock_weak (stretch) | <= 2000 | ns | 205.7 | 200.3 | 131.8 | CI run of 893c72a |
-| fm_sidebands (stretch) | <= -30 | dBc | -28.24 |  |  | model, signoff sim model at 4cbe6fc (tt only; the CI run of 893c72a failed this bench, its cell list lacked the detector, fixed in 4cbe6fc) |
-| search_receive | >= -25 | dB | 5.411 | 6.925 | 0.676 | CI run of 893c72a |
-| logic_bench | <= 0 |  | 0 |  |  | CI run of 893c72a |
-| logic_reset | <= 0 |  | 0 |  |  | CI run of 893c72a |
-| flow_route | <= 0 |  | 0 |  |  | CI run of 893c72a |
-| flow_slack_slow | >= 0 | ns | 0.4732 |  |  | CI run of 893c72a |
-| flow_slack_fast | >= 0 | ns | 0.1196 |  |  | CI run of 893c72a |
-| noise_figure (stretch) |  | dB | 9.725 | 8.475 | 10.21 | CI run of 893c72a |
-| inbuf_gm | >= 20 | mS | 25.3 | 25.9 | 27.28 | CI run of 893c72a |
-| inbuf_match | <= -10 | dB | -17.34 | -16.53 | -17.31 | CI run of 893c72a |
-| ifamp_supply | <= -46 | dB | -46.72 | -43.32 | -47.35 | CI run of 893c72a |
-| ifamp_highpass | >= 20 | dB | 24.38 | 22.19 | 26.92 | CI run of 893c72a |
-| ifamp_gain | >= 0, <= 12 | dB | 5.006 | 6.713 | 2.379 | CI run of 893c72a |
-| ifamp_dc_mm | >= 0.3, <= 0.8 | V | 0.4712 to 0.5273 (6 samples) |  |  | CI run of 893c72a |
-| ifamp_saturated | >= 0 | mV | 316.5 | 192.1 | 188.6 | CI run of 893c72a |
-| ifamp_settle | <= 900 | ns | 450 | 475 | 425 | CI run of 893c72a |
-| lomon_gain | >= -10 | dB | -4.428 | -3.825 | -4.146 | CI run of 893c72a |
-| pushing | <= 20 | MHz/V |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| lock_step | >= 1 |  | 1 | 1 | 1 | CI run of 893c72a |
-| channel_lock | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
-| channel_lockweak | >= 2.43, <= 2.45 | GHz |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| channel_convert | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
-| channel_convert_mm | >= 2.43, <= 2.45 | GHz | 2.437 to 2.441 (6 samples) |  |  | CI run of 893c72a |
-| channel_ripple | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
-| channel_ripple_mm | >= 2.43, <= 2.45 | GHz | 2.44 to 2.442 (6 samples) |  |  | CI run of 893c72a |
-| channel_receive | >= 2.43, <= 2.45 | GHz | 2.442 | 2.44 | 2.44 | CI run of 893c72a |
-| tune_low_margin | <= 2.375 | GHz | 2.236 | 2.139 | 2.342 | signoff sim tuning at 3f101f7, core extracted |
-| tune_high_margin | >= 2.505 | GHz | 2.66 | 2.537 | 2.787 | signoff sim tuning at 3f101f7, core extracted |
-| search_time | <= 5 | us | 3.376 | 3.351 | 3.376 | CI run of 893c72a |
-| search_band | >= 1 |  | 1 | 1 | 1 | CI run of 893c72a |
-| search_lock | >= 1 |  | 1 | 1 | 1 | CI run of 893c72a |
-| channel_search | >= 2.43, <= 2.45 | GHz |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| ifdet_1m5 | >= 39, <= 41 | /us | 40 | 40 | 40 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| ifdet_50m | >= 39, <= 41 | /us | 40 | 40 | 40 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| ifdet_quiet | <= 0 | /us | 0 | 0 | 0 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| ifdet_residue | <= 0 | /us | 0 | 0 | 0 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| ifdet_twotone | <= 18 | per 0.5 us | 0 | 0 | 0 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| ifdet_current | <= 300 | uA | 133.9 | 44.52 | 244.5 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| bsdrv_edges | <= 0.5 | ns | 0.2263 | 0.3312 | 0.1859 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| bsdrv_static | <= 1 | uA | 0.002861 | 0.002851 | 0.3448 | schematic block bench, signoff sim (scratch configuration), same circuit |
-| reenable_settle | <= 900 | ns |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| reenable_window | >= 350 | ns |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| ifamp_feedback | <= 5 | % | 0 | 0 | 0 | CI run of 893c72a |
-| off_current | <= 20 | uA |  |  |  | not reached by the CI run of 893c72a before the session ended |
-| model_lock_range | >= 5 | MHz | 8.218 |  |  | model, signoff sim model at 4cbe6fc (tt only; the CI run of 893c72a failed this bench, its cell list lacked the detector, fixed in 4cbe6fc) |
+<!-- BEGIN rows generated by tools/datasheet.tcl -->
+*Generated by tools/datasheet.tcl from the sign-off run of commit c76e6cc (.ci/run in a clean clone, 2026-12-22, 8 cores); do not edit.*
+
+| row | what | limit | tt | ss_cold | ff_hot | unit | from |
+|---|---|---|---|---|---|---|---|
+| tune_low | lowest free-running frequency, band cap in, tune at most capacitance | ≤ 2.40 | 2.236 | 2.139 | 2.342 | GHz | extracted |
+| tune_high | highest free-running frequency, band cap out, tune at least capacitance | ≥ 2.48 | 2.66 | 2.537 | 2.787 | GHz | extracted |
+| tune_gap | longest stretch of 2.40-2.48 GHz that neither band reaches | ≤ 0 | 0 | 0 | 0 | MHz | extracted |
+| lock_time | lock time of a -30 dBm carrier 2 MHz above and below free-running, the worse side | ≤ 2000 | 66.92 | 99.06 | 43.24 | ns | extracted |
+| conv_gain | conversion gain, RF at -40 dBm, carrier -30 to -20 dBm, the least | ≥ -25 | 5.419 | 6.705 | 0.672 | dB | extracted |
+| conv_flat | conversion gain variation while the carrier goes from -30 to -20 dBm | ≤ 3 | 0.473 | 0.243 | 0.093 | dB | extracted |
+| ripple_rej | 10 mV 5 MHz supply ripple to the IF output, locked, measured over 1 us | ≥ 26 | 43.6 | 44.73 | 45.32 | dB | extracted |
+| startup | enable edge to steady oscillation, no initial condition | ≤ 1000 | 102 | 121.1 | 83.43 | ns | extracted |
+| power | power while receiving | ≤ 25 | 14.72 | - | - | mW | extracted |
+| receive_tt | whole macro from enable: lock and convert, at typical | ≥ -25 | 5.42 | - | - | dB | extracted |
+| receive | whole macro from enable: lock and convert | ≥ -25 | 5.42 | 6.946 | 0.674 | dB | extracted |
+| conv_gain_mm | conversion gain under mismatch | ≥ -25 | 5.169 .. 5.832 (6 seeds) | - | - | dB | extracted |
+| ripple_mm | supply ripple rejection under mismatch | ≥ 26 | 31.8 .. 44.4 (6 seeds) | - | - | dB | extracted |
+| model_phase | locked phase offset at 2 MHz, model against transistors | ≤ 10 | 0.2436 | 0.1924 | 0.3411 | deg | model |
+| lock_weak (stretch) | lock time of a -40 dBm carrier 0.5 MHz above and below free-running | ≤ 2000 | 207.4 | 193.7 | 132.2 | ns | extracted |
+| fm_sidebands (stretch) | IF sidebands with shared FM (300 kHz at 100 kHz) 1 MHz inside the lock edge (model) | ≤ -30 | -28.17 | -27.96 | -28.37 | dBc | model |
+| search_receive | whole macro with the band-select logic acting: from enable on the wrong band, search, lock and convert | ≥ -25 | 5.425 | 6.947 | 0.678 | dB | extracted |
+| logic_bench | failed checks of the logic's self-checking bench around the model, RTL and gate netlist | ≤ 0 | 0 | - | - |  | logic, RTL and gates |
+| logic_reset | outputs still unknown after reset, Icarus, RTL and gate netlist | ≤ 0 | 0 | - | - |  | logic, RTL and gates |
+| flow_route | violations after detailed routing, the kit's stock OpenROAD flow | ≤ 0 | 0 | - | - |  | flow, routed |
+| flow_slack_slow | worst setup or hold slack at the slow Liberty corner, 5 % derate | ≥ 0 | 0.4732 | - | - | ns | flow, routed |
+| flow_slack_fast | worst setup or hold slack at the fast Liberty corner, 5 % derate | ≥ 0 | 0.1196 | - | - | ns | flow, routed |
+| noise_figure (stretch) | noise figure estimate, .noise of the input buffer from 50 ohm into a stand-in tank (no limit: a row only so that the bench runs) |  | 9.725 | 8.475 | 10.21 | dB | schematic |
+| inbuf_gm | input buffer's transconductance into TP at 2.44 GHz (lock range, finding R8) | ≥ 20 | 25.3 | 25.9 | 27.28 | mS | schematic |
+| inbuf_match | input match at 2.44 GHz, 50 ohm source | ≤ -10 | -17.34 | -16.53 | -17.31 | dB | schematic |
+| ifamp_supply | VDD to IFOUT at 5 MHz through the IF amplifier (finding R1) | ≤ -46 | -46.72 | -43.32 | -47.35 | dB | schematic |
+| ifamp_highpass | gain at 40 MHz over gain at 5 MHz, CS to IFOUT (finding R2) | ≥ 20 | 24.38 | 22.19 | 26.92 | dB | schematic |
+| ifamp_gain | CS to IFOUT at 40 MHz, filters and follower included; amplifier gain at most 4 (finding R4) | ≥ 0, ≤ 12 | 5.006 | 6.713 | 2.379 | dB | schematic |
+| ifamp_dc_mm | IFOUT's DC level under mismatch: set by I*R and V_GS, not by r_o (finding R4) | ≥ 0.3, ≤ 0.8 | 0.4712 .. 0.5273 (6 seeds) | - | - | V | schematic |
+| ifamp_saturated | least V_DS - V_DSsat of the IF amplifier's devices (finding R1) | ≥ 0 | 316.5 | 192.1 | 188.6 | mV | schematic |
+| ifamp_settle | IFOUT's level settled after the bias steps on; convert measures from 1 us after enable | ≤ 900 | 450 | 475 | 425 | ns | schematic |
+| lomon_gain | LO monitor, LOMON over TN at 2.44 GHz into 0.5 pF (small signal) | ≥ -10 | -4.428 | -3.825 | -4.146 | dB | schematic |
+| pushing | supply pushing at the steepest tune inside 2.40-2.48 GHz, whole macro free-running (finding R3) | ≤ 20 | 41.55 | 43.09 | 51.37 | MHz/V | extracted |
+| lock_step | time points per ns equal within 5 % before and after the carrier (finding R7) | ≥ 1 | 1 | 1 | 1 |  | extracted |
+| channel_lock | free-running frequency before the carrier, bench lock (finding R10) | ≥ 2.43, ≤ 2.45 | 2.442 | 2.44 | 2.44 | GHz | extracted |
+| channel_lockweak | free-running frequency before the carrier, bench lockweak (finding R10) | ≥ 2.43, ≤ 2.45 | 2.442 | 2.44 | 2.44 | GHz | extracted |
+| channel_convert | free-running frequency before the carrier, bench convert (finding R10) | ≥ 2.43, ≤ 2.45 | 2.442 | 2.44 | 2.44 | GHz | extracted |
+| channel_convert_mm | free-running frequency before the carrier, bench convert, under mismatch (finding R10) | ≥ 2.43, ≤ 2.45 | 2.439 .. 2.441 (6 seeds) | - | - | GHz | extracted |
+| channel_ripple | free-running frequency before the carrier, bench ripple (finding R10) | ≥ 2.43, ≤ 2.45 | 2.442 | 2.44 | 2.44 | GHz | extracted |
+| channel_ripple_mm | free-running frequency before the carrier, bench ripple, under mismatch (finding R10) | ≥ 2.43, ≤ 2.45 | 2.439 .. 2.441 (6 seeds) | - | - | GHz | extracted |
+| channel_receive | free-running frequency of the deck's first run, bench receive (finding R10) | ≥ 2.43, ≤ 2.45 | 2.442 | 2.44 | 2.44 | GHz | extracted |
+| tune_low_margin | lowest free-running frequency, 25 MHz below 2.40 GHz (finding R11) | ≤ 2.375 | 2.236 | 2.139 | 2.342 | GHz | extracted |
+| tune_high_margin | highest free-running frequency, 25 MHz above 2.48 GHz (finding R11) | ≥ 2.505 | 2.66 | 2.537 | 2.787 | GHz | extracted |
+| search_time | EN's edge to LOCK, the search started on the wrong band (finding R26) | ≤ 5 | 3.374 | 3.327 | 3.374 | us | extracted |
+| search_band | the band bit on the channel's band from LOCK's rise to the end (findings R23, R24) | ≥ 1 | 1 | 1 | 1 |  | extracted |
+| search_lock | LOCK risen and held high for 0.5 us | ≥ 1 | 1 | 1 | 1 |  | extracted |
+| channel_search | free-running frequency of the deck's first run, bench search (finding R10) | ≥ 2.43, ≤ 2.45 | 2.442 | 2.44 | 2.44 | GHz | extracted |
+| ifdet_1m5 | detector's edges per us, 40 MHz at 1.5 mV peak at IFOUT | ≥ 39, ≤ 41 | 40 | 40 | 40 | /us | schematic |
+| ifdet_50m | detector's edges per us, 40 MHz at 50 mV peak at IFOUT | ≥ 39, ≤ 41 | 40 | 40 | 40 | /us | schematic |
+| ifdet_quiet | detector's edges per us with no IF | ≤ 0 | 0 | 0 | 0 | /us | schematic |
+| ifdet_residue | detector's edges per us from a small residue at IFOUT | ≤ 0 | 0 | 0 | 0 | /us | schematic |
+| ifdet_twotone | most edges in any 0.5 us window from the wrong band's two beats, S and S + 40 MHz (finding R24) | ≤ 18 | 0 | 0 | 0 | per 0.5 us | schematic |
+| ifdet_current | detector's supply current, EN high | ≤ 300 | 133.9 | 44.52 | 244.5 | uA | schematic |
+| bsdrv_edges | the boundary's slowest 10-90 % edge, band switch gate and LOCK's 0.1 pF | ≤ 0.5 | 0.2263 | 0.3312 | 0.1977 | ns | schematic |
+| bsdrv_static | the boundary's static supply current, inputs at the rails | ≤ 1 | 0.003758 | 0.005914 | 0.7648 | uA | schematic |
+| reenable_settle | IFOUT settled after a re-enable that ends 200 ns or 1 us of EN low, the worse of the two (finding R13) | ≤ 900 | 275 | 300 | 225 | ns | schematic |
+| reenable_window | the IF amplifier's start window at the first enable and at both re-enables, the shortest (finding R21) | ≥ 350 | 624.7 | 646.9 | 613 | ns | schematic |
+| ifamp_feedback | fall after the first peak of the output's response to a 1 uA step, feedback load XRL (finding R21) | ≤ 5 | 0 | 0 | 0 | % | schematic |
+| off_current | supply current with EN low and VTUNE at 1.8 V, whole macro, settled transient (finding R14) | ≤ 20 | 0.2983 | 0.2407 | 1.701 | uA | extracted |
+| model_lock_range | the model's lock range at -30 dBm, above f_free (the plan's budget; design-review finding R8) | ≥ 5 | 8.171 | 7.804 | 8.614 | MHz | model |
+| core_amp | differential oscillation amplitude of the extracted core with the coil, BAND 0, VTUNE 0.8 V | ≥ 0.4 | 0.6612 | 0.5632 | 0.7655 | V | extracted (core alone) |
+<!-- END rows -->
 
 `signoff` is the sign-off tool this project needs: it runs the benches at every corner and with
 mismatch, judges every figure against the locked limits (signoff/cicsom.limits.toml), and for the
