@@ -139,7 +139,11 @@ Findings
      - 85.8 us of transient in 6,386 s of ngspice, 74 s per us, make check 17 min on 8 cores
        (about 55-70 min of ngspice on 2). CI run of 210f6e8, with the model: 100.5 us in 7,288 s,
        72.5 s per us, make check 25 min on 8 cores (about 75-85 min on 2). d5883ea: 83.8 us,
-       207 s/us, 42 min on 8 cores. The 60 us aim is missed (``signoff/pending``: ci_transient)
+       207 s/us, 42 min on 8 cores. With the band-select search (the detector, the boundary and the
+       logic in every whole-macro run, note 95): CI run of 985a9ec, 111.3 us in 34,801 s, 313 s per
+       us, make check 97 min on 8 cores (c76e6cc: 109.8 us, 266 s per us, 81 min); it would not end
+       within 120 min on 2. The 60 us aim and the 30 min budget are missed (``signoff/pending``:
+       ci_transient)
    * - R10
      - corner rows measured outside the band: 2.408 / 2.276 / 2.573 GHz at VTUNE 0.6 V, BAND 0
      - every corner row judged off its operating band
@@ -259,7 +263,7 @@ Third review: the band-select plan (R23-R28)
 The third review's findings on the plan of the band-select search, built in this tree (issue of the
 band-select search). R29-R45 (the model held to the transistors, the drawn core's margins, the
 held-out runs, the files) are the next work and are not in this table yet. Figures marked *CI* come
-from the CI run named in the README's Results (893c72a, whose sign-off had not finished at the session's end; runs named where they differ); the logic bench's and the flow's from the
+from the CI run named in the README's Results (985a9ec; runs named where they differ); the logic bench's and the flow's from the
 same run.
 
 .. list-table::
@@ -281,7 +285,7 @@ same run.
        detector's threshold, carrier off and back), on the RTL and on the routed gate netlist; row
        ``logic_bench``; the search bench's ``band_ok`` (the band bit over the locked span)
      - logic bench: the band never moves; LOCK falls after 12-20 CLK and recovers (CI run of
-       893c72a: failures 0 on the RTL and the gate netlist); search at every corner: band_ok 1 (CI run of 893c72a)
+       985a9ec: failures 0 on the RTL and the gate netlist); search at every corner: band_ok 1 (CI run of 985a9ec)
    * - R24
      - the wrong band's two beats (S and S + 40 MHz) beat at exactly 40 MHz and read as locked
      - critical: false LOCK on the wrong band
@@ -291,7 +295,7 @@ same run.
      - bench ``ifdet`` (two tones S = 150 and 250 MHz, 10 dB apart, 1-60 mV, at every corner): row
        ``ifdet_twotone``; the search bench at every corner, started on the wrong band
      - ifdet: no edge from the two tones at any corner and level (schematic, signoff sim of bench
-       ifdet); search from the wrong band at every corner: band_ok 1 (CI run of 893c72a). The model can still read the two beats
+       ifdet); search from the wrong band at every corner: band_ok 1 (CI run of 985a9ec). The model can still read the two beats
        as 40 MHz at its threshold (doc/notes 85; ``signoff/pending``, ``model_detector``)
    * - R25
      - a VTUNE from a typical table misses the channel at the die's corner: the search alternates
@@ -311,8 +315,8 @@ same run.
        windows; 4-CLK settle
      - logic bench (LOCK at CLK edge 40 on the right band, 54 from the wrong one, against 58); bench
        ``search`` at every corner: row ``search_time``
-     - logic bench: 54 CLK (3.4 us) from the wrong band; search: 3.376 / 3.351 / 3.376 us from EN to
-       LOCK (CI run of 893c72a)
+     - logic bench: 54 CLK (3.4 us) from the wrong band; search: 3.374 / 3.327 / 3.374 us from EN to
+       LOCK (CI run of 985a9ec)
    * - R27
      - "stopped CLK: LOCK low" cannot be built
      - minor: an untestable promise
@@ -433,5 +437,5 @@ judged through the ``channel_*`` rows; the band bit's inverter, which is open-lo
        neither band locking it alternates for as long as EN is high
      - logic bench (``models/tb_bandsel.sv``) on the RTL and the gate netlist; bench ``search`` at
        every corner (rows ``search_time``, ``search_band``, ``search_lock``, ``search_receive``)
-     - logic bench failures 0 (RTL and gates, CI run of 893c72a); search: LOCK 3.35-3.38 us after EN
-       at every corner, held (CI run of 893c72a)
+     - logic bench failures 0 (RTL and gates, CI run of 985a9ec); search: LOCK 3.33-3.37 us after EN
+       at every corner, held (CI run of 985a9ec)

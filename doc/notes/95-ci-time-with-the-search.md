@@ -42,3 +42,11 @@ run 2,000 s, the model bench's two transistor runs 14 minutes at tt.
 **Not cut.** The per-microsecond cost of the detector is the design's own (24 transistors that all
 conduct); the specification's and the plan's windows (lock confirmed over 1 us, convert's 400 ns
 windows, ripple's 1 us, the search's 0.5 us of LOCK, receive's 1.6 us) stay.
+
+**Runs.** `.ci/run` in a clean clone of c76e6cc: exit 0 after 4,837 s (8 cores): signoff/cicsom.toml
+SIGNOFF OPEN (rows 3,805 s, faults 622 s, all four caught), signoff/core.toml SIGNOFF PASS; 109.8 us
+in 29,221 s of ngspice, 266 s per us. Of c76e6cc's runs, the model bench's core run took 509-534 s
+for 2.97-3.08 us and its macro run 535-576 s for 1.47-1.58 us. The same on 985a9ec (the ripple window
+of note 96 added): exit 0 after 5,803 s (rows 4,503 s, faults 822 s), 111.3 us in 34,801 s, 313 s
+per us; the same circuit and decks but for ripple's window, so most of the difference is the
+machine's. Both are over the plan's 30 minutes (signoff/pending: ci_transient).
