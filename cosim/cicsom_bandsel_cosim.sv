@@ -19,18 +19,21 @@ module cicsom_bandsel_cosim (
   output logic bsel,    // band bit, to the boundary's driver
   output logic lock     // LOCK, to the boundary's driver
 );
-  // ngspice's Icarus shim sends an input only when it changes, and takes every input as 0 until
-  // then: an input that starts low is never sent. Each starts unknown and is set low 1 ps into the
-  // run unless the bridge has sent it by then, so that EN low at the start is a falling edge after
-  // every register's process is waiting on it, and asserts the logic's asynchronous reset.
+  // ngspice's Icarus shim puts every input's level at time zero on its port (0, or the bridge's
+  // first level) before any process here waits on the port, and later sends an input only when it
+  // changes; the copying processes below therefore miss the level at time zero. Each input starts
+  // unknown and, 1 ps into the run, takes its port's level unless the bridge has changed it since
+  // (a port the bridge reports unknown then is taken as 0). EN low at the start is then a falling
+  // edge after every register's process is waiting on it, and asserts the logic's asynchronous
+  // reset; EN high from time zero reaches the logic high, with no reset.
   logic clk, en, auto_i, band, edet;
   initial begin
     #0.001;
-    if (clk    === 1'bx) clk    = 1'b0;
-    if (en     === 1'bx) en     = 1'b0;
-    if (auto_i === 1'bx) auto_i = 1'b0;
-    if (band   === 1'bx) band   = 1'b0;
-    if (edet   === 1'bx) edet   = 1'b0;
+    if (clk    === 1'bx) clk    = (clk_b  === 1'b1);
+    if (en     === 1'bx) en     = (en_b   === 1'b1);
+    if (auto_i === 1'bx) auto_i = (auto_b === 1'b1);
+    if (band   === 1'bx) band   = (band_b === 1'b1);
+    if (edet   === 1'bx) edet   = (edet_b === 1'b1);
   end
 
   always @(clk_b)  if (clk_b  === 1'b0 || clk_b  === 1'b1) clk    = clk_b;

@@ -334,6 +334,12 @@ same run.
        f_L / 10 are not built yet
      - none yet: ``signoff/pending`` (``model_ffree``)
      - open
+   * - boundary
+     - BAND or AUTO strapped high from time zero never reached the logic
+     - major: a false pass possible; silicon unaffected
+     - wrapper takes each port's level at 1 ps (note 97)
+     - benches ``strap_band``, ``strap_auto``
+     - met at every corner (note 97)
 
 The old table's one further case (the second section of ``doc/review.md``): the crossings left out
 fast and hot at the low supply. ``crossings/crossings.toml`` now holds ``ff_hot_lv`` (ff, 85 C,

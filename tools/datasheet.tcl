@@ -28,6 +28,7 @@ namespace eval datasheet {
         ripple extracted receive extracted core_push extracted offcurrent extracted
         inbuf schematic ifamp schematic lomon schematic reenable schematic noise schematic
         model model core_osc extracted search extracted ifdet schematic bsdrv schematic
+        strap_band schematic strap_auto schematic
         logic {logic, RTL and gates} flow {flow, routed}
     }
 }
