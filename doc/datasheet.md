@@ -24,7 +24,7 @@ end and in signoff/pending.
 | BAND | in | AUTO low: the band bit, 1 = low band (the band MIM switched in), 0 = high band; AUTO high: the band the search starts from |
 | AUTO | in | 1 = the band-select search drives the band bit; 0 = BAND drives it (LOCK reports in both) |
 | CLK | in | reference clock from the chip, 16 MHz +- 100 ppm, 1.8 V CMOS; it may stop (band and LOCK hold) |
-| EN | in | enable, high = on; low = every bias off and the logic reset (off current in the table) |
+| EN | in | enable, high = on; low = every bias off and the logic reset (off current in the table). EN must be low while the supply comes up and rise after it: with EN high through the supply's ramp the IF amplifier's start window does not run, so ifamp_settle fails, and the logic is not reset |
 | IFOUT | out | the IF, into the next stage's 2 pF and 10 kohm |
 | LOMON | out | LO monitor (buffered TN), into 0.5 pF |
 | LOCK | out | 1 = the IF has been at 40 MHz +- 2 MHz for two successive 0.5 us windows; drives 0.1 pF |
@@ -44,8 +44,11 @@ end and in signoff/pending.
 
 ## Use
 
-1. Enable (EN high). The core starts from the enable edge with no help (start-up row); the IF
-   amplifier's start window settles IFOUT's level within its settle row.
+1. Enable (EN high) after the supply is up; EN must be low while the supply comes up. The core
+   starts from the enable edge with no help (start-up row); the IF amplifier's start window
+   settles IFOUT's level within its settle row (ifamp_settle). With EN high through the supply's
+   ramp the start window does not run, so ifamp_settle fails (IFOUT's level settles on the bias
+   filters' own time constants), and the logic is not reset.
 2. Find the channel: with the carrier off, set VTUNE (and, with AUTO low, BAND) for a free-running
    frequency at the channel (each bench of the sign-off does this by a short search; the tuning
    curves below give the starting point at each corner). Both bands overlap inside 2.40-2.48 GHz at
@@ -82,7 +85,7 @@ and bench search on the whole circuit):
 - LOCK rises with the second good window in a row: edge 40 when BAND names the right band, edge 54
   (3.4 us) when it names the wrong one, against the plan's 58 CLK (3.6 us) and 5 us.
 - Once LOCK has risen the band is held until EN falls or AUTO is cycled. A missing IF (OOK data, a
-  fade, a carrier drop) clears LOCK after two bad windows and sets it again after two good ones; the
+  fade) clears LOCK after two bad windows and sets it again after two good ones; the
   band never moves.
 - AUTO low: the band bit follows BAND at once (through the logic's input and its multiplexer); LOCK
   still reports. AUTO low then high restarts the search from BAND's band.
@@ -100,7 +103,9 @@ the band bit on the channel's band and LOCK held to the end at each, conversion 
 carrier (VTUNE mis-set by that much) puts the carrier's own beat at 40 MHz, and the detector
 counts it as the IF: LOCK rises with the core unlocked. The logic bench shows the case (a listed
 limitation, not counted as a pass). The contract above keeps VTUNE within the lock range, far
-from it.
+from it. A carrier that stops while the RF goes on leaves LOCK high with the core unlocked when the
+carrier was within about 2 MHz of free-running: the free-running core converts the RF to 40 MHz plus
+the carrier's former offset from free-running, which the detector counts as the IF.
 
 **The logic's supply.** The logic is event-driven in the analog runs, so its supply current is not
 in them. From the flow's power report (OpenSTA, routed design with its parasitics, CLK at 16 MHz and
