@@ -1,43 +1,25 @@
 cicsom strap_auto: AUTO strapped high from time zero; the search runs from EN and sets LOCK
-* The logic's boundary as in bench/strap_band.sp (the boundary's transistors, its bridges and the
-* logic in d_cosim). AUTO comes from a DC source at {vdd} through 100 ohm, so it is high in the
-* operating point and from time zero; BAND is strapped low (the search's first band is band 0); EN
-* rises at 20 ns and CLK runs at 16 MHz, each with 0.5 ns edges through 100 ohm. The detector's output
-* stands for a core whose channel is on band 1: a 40 MHz square wave (0.5 ns edges) that a switch
-* passes only while BSEL is high, and 0 V while it is low. The search judges its first window on
-* band 0 (no edges), toggles to band 1, and sets LOCK at its second good window there, 54 CLK after
-* EN (3.4 us; the logic's timing in rtl/cicsom_bandsel.sv).
+* The logic's boundary, its bridges and the logic (bench/strap_frame.inc). AUTO comes from a DC
+* source at {vdd} through 100 ohm, so it is high in the operating point and from time zero; BAND is
+* strapped low (the search's first band is band 0). The detector's output stands for a core whose
+* channel is on band 1: a 40 MHz square wave (0.5 ns edges) that a switch passes only while BSEL is
+* high, and 0 V while it is low. The search judges its first window on band 0 (no edges), toggles
+* to band 1, and sets LOCK at its second good window there, 54 CLK after EN (3.4 us; the logic's
+* timing in rtl/cicsom_bandsel.sv).
 * One transient of 4.2 us, at most 0.5 ns a step. Prints search_ok (1 when BSEL stayed low over
 * [0.03, 1.5] us, before the first judged window, and BSEL and LOCK are both above 0.9 of VDD over
 * [4.0, 4.2] us; else 0), lock_us (EN's edge to LOCK's first crossing of VDD/2, or -1 where LOCK
 * never crosses), and the three levels over VDD that search_ok reads.
-.include spice/cicsom_bsdrv.spice
-
-VSUP vdd 0 DC {vdd}
-* pins through 100 ohm
+.include bench/strap_frame.inc
 VAU aux 0 DC {vdd}
 RAU aux auto 100
 VBD bdx 0 DC 0
 RBD bdx band 100
-VEN enx 0 PULSE(0 {vdd} 20n 0.5n 0.5n 1 2)
-REN enx en 100
-VCK ckx 0 PULSE(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
-RCK ckx clk 100
 * the detector's output: 40 MHz while the band bit is 1, 0 V while it is 0
 VDX detx 0 PULSE(0 {vdd} 0 0.5n 0.5n 12n 25n)
 SDET detx det bsel 0 swdet
 RDET det 0 100k
 .model swdet sw vt={vdd/2} vh=0.1 ron=10 roff=1g
-XBS clk en auto band clkd end autod bandd bseld lockd bsel lock vdd 0 cicsom_bsdrv
-CBS bsel 0 0.25p
-CLK0 lock 0 0.1p
-* the macro's boundary: its bridges and the logic, as in spice/cicsom.spice
-ABIN [clkd end autod bandd det] [dclk den dauto dband dedet] bs_adc
-ALOG [dclk den dauto dband dedet] [dbsel dlock] bs_logic
-ABOUT [dbsel dlock] [bseld lockd] bs_dac
-.model bs_adc adc_bridge in_low={vdd/3} in_high={2*vdd/3} rise_delay=0.1n fall_delay=0.1n
-.model bs_dac dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
-.model bs_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cicsom_bandsel.vvp"]
 .save v(bsel) v(lock) v(vdd) v(en)
 
 .control

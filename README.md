@@ -190,8 +190,8 @@ main curves.
   shares around the macro's analog blocks alone); every injecting bench finds its own channel with
   bench/channel.inc; inbuf, lomon, ifamp, reenable and noise are block benches; ifdet and
   bsdrv the band-select search's transistor blocks; strap_band and strap_auto the logic's
-  boundary (its transistors, bridges and the logic) with BAND or AUTO strapped high from time
-  zero; core_osc is the drawn core's; model_*.sp are the model bench's block and macro runs; curve_*.sp and
+  boundary (bench/strap_frame.inc) with BAND or AUTO strapped high from time zero; core_osc is
+  the drawn core's; model_*.sp are the model bench's block and macro runs; curve_*.sp and
   lockrange_m*.sp are the outside-CI curves'.
 - meas/: Tcl post scripts that measure the decks' waveforms (frequency, lock, tone amplitude, start),
   the model's parameters from its block runs (cicsom_model.tcl) and the IF's sidebands
