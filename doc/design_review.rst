@@ -339,7 +339,7 @@ same run.
      - major: a false pass possible; silicon unaffected
      - wrapper takes each port's level at 1 ps (note 97)
      - benches ``strap_band``, ``strap_auto``
-     - met at every corner (CI run of 61b68b3)
+     - met at every corner, schematic (CI run of 61b68b3)
 
 The old table's one further case (the second section of ``doc/review.md``): the crossings left out
 fast and hot at the low supply. ``crossings/crossings.toml`` now holds ``ff_hot_lv`` (ff, 85 C,

@@ -123,11 +123,11 @@ CI runs); it names that run's commit. Rows marked (stretch) are printed and gate
 
 The channel behind the whole-macro figures: each injecting bench (lock, lockweak, convert, ripple,
 receive, search) finds 2.44 GHz in its own free-running segment, and in the CI run of commit 61b68b3
-all six found the same one at each corner (VTUNE within 0.5 mV; band = BAND's level, 1 the low
+(core extracted) all six found the same one at each corner (VTUNE within 0.5 mV; band = BAND's level, 1 the low
 band): **tt band 0, VTUNE 0.714 V; ss_cold band 0, VTUNE 0.931 V; ff_hot band 1, VTUNE 0.692 V**.
 conv_gain and conv_flat (as ripple_rej, receive and search_receive) have the carrier **2 MHz above
 free-running** only; lock_time takes both sides. At tt band 1 also reaches the channel
-(2.236-2.462 GHz in bench tuning); its figures differ, and neither they nor the carrier's side below
+(2.236-2.462 GHz in bench tuning, same run, extracted); its figures differ, and neither they nor the carrier's side below
 free-running are in the table. At ss_cold band 1 ends at 2.343 GHz and at ff_hot band 0 starts at
 2.489 GHz, so there only the band named reaches the channel.
 
